@@ -1,0 +1,55 @@
+# dac10 build and checks
+
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -l $(KIT_VERILOG)/primitives.v -l $(KIT_VERILOG)/sky130_fd_sc_hd.v
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := dc tran settle wake supply noise loop startup logic reset
+JOBS ?= $(shell nproc)
+
+.PHONY: all build logic stimulus logic-bench reset-bench test signoff check table clean
+
+all: build table
+
+build: logic stimulus
+
+# Compile the logic for d_cosim and its benches
+logic: build/logic/dac10_ctrl_cosim.vvp build/logic/dac10_ctrl_tb.vvp build/logic/dac10_ctrl_reset_tb.vvp
+
+build/logic/dac10_ctrl_cosim.vvp: rtl/dac10_ctrl.sv tb/dac10_ctrl_cosim.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -s dac10_ctrl_cosim -o $@ $^
+
+build/logic/%.vvp: rtl/dac10_ctrl.sv tb/%.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -s $* -o $@ $^
+
+# Write the pin stimulus of the transient benches
+stimulus: build/stimulus/tran.inc
+
+build/stimulus/tran.inc: benches/stimulus.py
+	$(PYTHON) benches/stimulus.py build/stimulus
+
+logic-bench: build/logic/dac10_ctrl_tb.vvp
+	vvp -n $<
+
+reset-bench: build/logic/dac10_ctrl_reset_tb.vvp
+	vvp -n $<
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Run every configuration whole, as CI does
+signoff: build
+	@for config in $(CONFIGS); do echo "make: signoff run $$config"; signoff run $$config -j $(JOBS) || exit 1; done
+
+check: build test signoff
+
+# Run each bench at the typical corner and print the table
+table: build
+	signoff sim signoff/dac10.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/signoff/typical
+	@cat build/signoff/typical/spec/table.md
+
+clean:
+	rm -rf build

@@ -1,0 +1,141 @@
+# dac10 measurements
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+VREF = 2.5
+CODES = 1024
+LSB = VREF / CODES
+FIRST = 16
+LAST = 1008
+SPAN = VREF * (LAST - FIRST) / CODES
+SPAN_TOLERANCE = 0.02
+FINAL_TOLERANCE = 0.020
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_columns(path, columns):
+    """Read a whitespace table of numbers, as ngspice's wrdata writes it."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}") from None
+        if len(values) != columns:
+            raise MeasureError(f"{path}:{number}: {len(values)} columns, expected {columns}")
+        if not all(map(math.isfinite, values)):
+            raise MeasureError(f"{path}:{number}: a value is not finite")
+        rows.append(values)
+    if not rows:
+        raise MeasureError(f"{path}: no data")
+    return np.array(rows)
+
+
+def by_code(codes, values):
+    """Order values by code, and insist on every code from 0 to 1023 exactly once."""
+    codes = np.rint(np.asarray(codes)).astype(int)
+    if sorted(codes.tolist()) != list(range(CODES)):
+        raise MeasureError(f"the sweep holds {len(codes)} codes, not each of 0 to {CODES - 1} once")
+    ordered = np.empty(CODES)
+    ordered[codes] = values
+    return ordered
+
+
+def check_span(volts, first=FIRST, last=LAST):
+    """A dead or parked macro has no span, so it gets no figure."""
+    span = volts[last] - volts[first]
+    if abs(span - SPAN) > SPAN_TOLERANCE * SPAN:
+        raise MeasureError(f"span V({last}) - V({first}) is {span:.4f} V, not within {SPAN_TOLERANCE:.0%} of {SPAN:.4f} V")
+    return span
+
+
+def endpoint_errors(volts, first=FIRST, last=LAST):
+    """Error of each code from first to last against the line through both ends, in LSB of that line."""
+    volts = np.asarray(volts, dtype=float)
+    step = (volts[last] - volts[first]) / (last - first)
+    if step <= 0:
+        raise MeasureError("the output does not rise from the first code to the last")
+    codes = np.arange(first, last + 1)
+    return (volts[first:last + 1] - (volts[first] + (codes - first) * step)) / step
+
+
+def inl_lsb(volts, first=FIRST, last=LAST):
+    return float(np.max(np.abs(endpoint_errors(volts, first, last))))
+
+
+def dnl_lsb(volts, first=FIRST, last=LAST):
+    return float(np.max(np.abs(dnl_steps(volts, first, last))))
+
+
+def dnl_steps(volts, first=FIRST, last=LAST):
+    """DNL of the step into each code from first + 1 to last."""
+    return np.diff(endpoint_errors(volts, first, last))
+
+
+def peak_to_peak_pct(compensated, uncompensated):
+    """Compensated peak-to-peak as a share of the uncompensated span."""
+    span = float(np.ptp(uncompensated))
+    if span <= 0:
+        raise MeasureError("the uncompensated current has no span")
+    return 100.0 * float(np.ptp(compensated)) / span
+
+
+def settling_time(times, values, start, end, expected, band=LSB / 2, tolerance=FINAL_TOLERANCE):
+    """Time from start until the signal enters and stays within band of its value at end.
+
+    That final value must lie within tolerance of expected, so a dead circuit gets no figure.
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.size < 2 or np.any(np.diff(times) < 0):
+        raise MeasureError("the waveform is empty or out of order")
+    if times[0] > start or times[-1] < end:
+        raise MeasureError(f"the waveform covers {times[0]:.3g} to {times[-1]:.3g} s, not {start:.3g} to {end:.3g} s")
+    final = float(np.interp(end, times, values))
+    if abs(final - expected) > tolerance:
+        raise MeasureError(f"final value {final:.4f} is not within {tolerance:g} of {expected:.4f}")
+    inside = (times >= start) & (times <= end)
+    window_times, window_values = times[inside], values[inside]
+    outside = np.abs(window_values - final) > band
+    if not outside.any():
+        return 0.0
+    last = int(np.nonzero(outside)[0][-1])
+    if last + 1 >= window_times.size:
+        raise MeasureError("the signal is still outside its band at the end of the window")
+    # Interpolate the last entry into the band
+    before, after = window_values[last] - final, window_values[last + 1] - final
+    edge = band if before > 0 else -band
+    fraction = (edge - before) / (after - before)
+    return float(window_times[last] + fraction * (window_times[last + 1] - window_times[last]) - start)
+
+
+def settled_errors(codes, volts):
+    """Error of each settled sample against the line through codes 16 and 1008 of the same run, in LSB."""
+    codes = np.rint(np.asarray(codes)).astype(int)
+    volts = np.asarray(volts, dtype=float)
+    if codes.shape != volts.shape or not (codes == FIRST).any() or not (codes == LAST).any():
+        raise MeasureError(f"the run visits no code {FIRST} or no code {LAST}")
+    low, high = volts[codes == FIRST].mean(), volts[codes == LAST].mean()
+    span = high - low
+    if abs(span - SPAN) > SPAN_TOLERANCE * SPAN:
+        raise MeasureError(f"span V({LAST}) - V({FIRST}) is {span:.4f} V, not within {SPAN_TOLERANCE:.0%} of {SPAN:.4f} V")
+    step = span / (LAST - FIRST)
+    return (volts - (low + (codes - FIRST) * step)) / step
+
+
+def worst(*figures):
+    """The largest of several figures, each of which must exist."""
+    if not figures or any(figure is None or not math.isfinite(figure) for figure in figures):
+        raise MeasureError("a figure is missing")
+    return max(figures)

@@ -1,0 +1,33 @@
+* dac10 full-scale settling
+
+.include ../cells/dac10_ladder.spice
+.include ../cells/dac10_auxdac.spice
+.include ../cells/dac10_array.spice
+.include ../cells/dac10_core.spice
+.include ../cells/dac10.spice
+.include dac10_logic_cosim.spice
+.include ../build/stimulus/settle.inc
+
+* shared reference and its ground, each through its 50 ohm line
+vref ref 0 2.5
+rline_h ref vrefh 50
+rline_l vrefl 0 50
+
+* supplies
+vdda vdda 0 {vdd}
+vccd vccd 0 {vccd}
+
+* macro and its load
+xdut out vrefh vrefl d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 clk rst_n pd vccd vdda 0 dac10
+rload out 0 10k
+cload out 0 50p
+
+.control
+set num_threads=1
+save v(out)
+tran 2n 24.2u 0 2n
+wrdata settle_out.txt v(out)
+rusage time
+.endc
+
+.end

@@ -1,0 +1,68 @@
+# dac10
+
+dac10 is a 10-bit voltage-mode R-2R DAC hard macro for SKY130. It shares a 2.5 V reference and its analog ground with an ADC through 50 ohm lines on each side. A voltage-mode ladder draws a reference current that depends on the code, and shared wiring turns that current into code-dependent drops and so into INL. Instead of reference and ground buffers, dac10 uses reference-current compensation. A 6-bit auxiliary resistor DAC, built from the ladder's unit resistor and binary-weighted in conductance, draws the complement of the ladder current, so both lines carry a constant load. The auxiliary code comes from a SystemVerilog block that sums the closed-form ladder current of the 3-bit thermometer plus 7-bit binary segmentation, and it is registered with the main code on the 20 MHz update clock. A two-stage Miller buffer with a PMOS input pair drives the output, and a beta-multiplier bias with start-up feeds it. The circuit is hand-written SPICE on g5v0d10v5 devices and 40 kohm res_high_po units.
+
+```
+ D[9:0], CLK, RST_N        VCCD                              VDDA
+ ------------------> +------------+  T[7:1] B[6:0]  +--------------+   +--------------------+
+ PD ---------------->| dac10_ctrl |---------------->| dac10_ls x20 |-->| dac10_switch x21   |
+                     | (logic)    |  A[5:0]         |              |   | ladder 15, aux 6   |
+                     +------------+---------------->|              |   +--------------------+
+ PD ------------------------------------------------> dac10_ls x1 --> PD5 to bias, buffer, switches
+                                                                          |          |
+ VREFH o--50 ohm line--*(star)--+---------------------+-------------------+          |
+                                | dac10_ladder_r 37 R | dac10_aux_r 63 R                |
+ VREFL o--50 ohm line--*(star)--+---------------------+-----------------------------------+
+                                  | LOUT (10 kohm source)
+                                  v
+                           +--------------+               +------------+
+                           | dac10_buffer |---> OUT ----> | 10 kohm || |
+                           +--------------+               | 50 pF      |
+                                  ^ IBIAS                 +------------+
+                           +--------------+
+                           | dac10_bias   |
+                           +--------------+
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Pins
+
+| pin | direction | level | function |
+| --- | --- | --- | --- |
+| VDDA, VSSA | supply | 4.5 to 5.5 V, 0 V | analog supply and ground |
+| VCCD | supply | 1.62 to 1.95 V | logic and level-shifter input supply |
+| VREFH, VREFL | input | 2.5 V, 0 V | shared reference and its ground, each through a 50 ohm line |
+| D[9:0] | input | VCCD | code, loaded on the rising edge of CLK |
+| CLK, RST_N | input | VCCD | 20 MHz update clock and active-low reset |
+| PD | input | VCCD | power-down, active high |
+| OUT | output | 0 to 2.5 V | buffered output into 10 kohm in parallel with 50 pF |
+
+## Using the project
+
+You need the sign-off command `signoff`, ngspice with its XSPICE code models and Icarus Verilog's ivlng library for d_cosim, Icarus Verilog, the sky130A kit under `$PDK_ROOT`, and Python 3 with numpy and pytest. `signoff` is the project's sign-off. It prints its verdict on its last line, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list of open items in `signoff/pending`.
+
+| command | what it does |
+| --- | --- |
+| `make` | builds the logic and the bench stimulus, runs every bench once at the typical corner and prints the table of figures |
+| `make check` | builds everything, runs the tests of the measurement code, then `signoff run` whole on each configuration in `signoff/` |
+
+CI runs `.ci/run`, which installs what it needs and calls `make check`.
+
+## Layout of the project
+
+| folder | contents |
+| --- | --- |
+| `cells/` | one SPICE subcircuit a file: the leaf cells dac10_ladder_r, dac10_aux_r, dac10_switch, dac10_ls, dac10_buffer and dac10_bias, and the parents dac10_ladder, dac10_auxdac, dac10_array, dac10_core and dac10 |
+| `rtl/` | dac10_ctrl, the compensation logic |
+| `tb/` | the logic's self-checking bench, its reset test, its truth table and the d_cosim wrapper |
+| `benches/` | the ngspice decks and command benches, named as the figures of the specification name them, and the measurement code |
+| `signoff/` | the configuration, the locked limits and the list of open items |
+| `tests/` | tests of the measurement code, and the planted faults |
+| `doc/` | the design review, notes on design failures, and recorded runs |
+
+## Open items
+
+Every row of the specification that is not met yet, and every part that is not built yet, stands in `signoff/pending` with its reason, and CI prints that list. The resistor arrays are not drawn yet, so every figure above comes from the schematic.
