@@ -4,11 +4,11 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -l $(KIT_VERILOG)/primitives.v -l $(KIT_VERILOG)/sky130_fd_sc_hd.v
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml %.benches.toml,$(wildcard signoff/*.toml))
 BENCHES := dc tran settle wake supply noise loop startup logic reset
 JOBS ?= $(shell nproc)
 
-.PHONY: all build logic stimulus logic-bench reset-bench test signoff check table clean
+.PHONY: all build logic stimulus logic-bench reset-bench test signoff check table crossings clean
 
 all: build table
 
@@ -50,6 +50,10 @@ check: build test signoff
 table: build
 	signoff sim signoff/dac10.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/signoff/typical
 	@cat build/signoff/typical/spec/table.md
+
+# Run each block's shortest bench once at the crossings that CI does not run
+crossings: build
+	signoff sim signoff/crossings/dac10_crossings.toml dc loop startup settle wake noise -j $(JOBS) --out build/signoff/crossings
 
 clean:
 	rm -rf build

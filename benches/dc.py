@@ -3,6 +3,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -160,9 +161,13 @@ def main():
     print(f"iref_pp_pct = {measure.peak_to_peak_pct(current, current_plain):.3f}")
 
 
+def report_time():
+    print(f"dc: ngspice and Icarus CPU time {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f} s")
+
+
 if __name__ == "__main__":
     try:
-        main()
-    except (measure.MeasureError, subprocess.CalledProcessError) as error:
-        print(f"dc: error: {error}", file=sys.stderr)
-        sys.exit(1)
+        measure.run(main, "dc")
+        report_time()
+    except subprocess.CalledProcessError as error:
+        sys.exit(f"dc: error: {error}")

@@ -1,6 +1,7 @@
 # dac10 measurements
 
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +17,11 @@ FINAL_TOLERANCE = 0.020
 
 
 class MeasureError(Exception):
-    pass
+    """The input cannot be read or measured, so the bench itself has failed."""
+
+
+class DeadCircuit(MeasureError):
+    """The circuit did not do what is measured, so the figure is left out and its row fails."""
 
 
 def read_columns(path, columns):
@@ -56,7 +61,7 @@ def check_span(volts, first=FIRST, last=LAST):
     """A dead or parked macro has no span, so it gets no figure."""
     span = volts[last] - volts[first]
     if abs(span - SPAN) > SPAN_TOLERANCE * SPAN:
-        raise MeasureError(f"span V({last}) - V({first}) is {span:.4f} V, not within {SPAN_TOLERANCE:.0%} of {SPAN:.4f} V")
+        raise DeadCircuit(f"span V({last}) - V({first}) is {span:.4f} V, not within {SPAN_TOLERANCE:.0%} of {SPAN:.4f} V")
     return span
 
 
@@ -65,7 +70,7 @@ def endpoint_errors(volts, first=FIRST, last=LAST):
     volts = np.asarray(volts, dtype=float)
     step = (volts[last] - volts[first]) / (last - first)
     if step <= 0:
-        raise MeasureError("the output does not rise from the first code to the last")
+        raise DeadCircuit("the output does not rise from the first code to the last")
     codes = np.arange(first, last + 1)
     return (volts[first:last + 1] - (volts[first] + (codes - first) * step)) / step
 
@@ -87,7 +92,7 @@ def peak_to_peak_pct(compensated, uncompensated):
     """Compensated peak-to-peak as a share of the uncompensated span."""
     span = float(np.ptp(uncompensated))
     if span <= 0:
-        raise MeasureError("the uncompensated current has no span")
+        raise DeadCircuit("the uncompensated current has no span")
     return 100.0 * float(np.ptp(compensated)) / span
 
 
@@ -104,7 +109,7 @@ def settling_time(times, values, start, end, expected, band=LSB / 2, tolerance=F
         raise MeasureError(f"the waveform covers {times[0]:.3g} to {times[-1]:.3g} s, not {start:.3g} to {end:.3g} s")
     final = float(np.interp(end, times, values))
     if abs(final - expected) > tolerance:
-        raise MeasureError(f"final value {final:.4f} is not within {tolerance:g} of {expected:.4f}")
+        raise DeadCircuit(f"final value {final:.4f} is not within {tolerance:g} of {expected:.4f}")
     inside = (times >= start) & (times <= end)
     window_times, window_values = times[inside], values[inside]
     outside = np.abs(window_values - final) > band
@@ -112,7 +117,7 @@ def settling_time(times, values, start, end, expected, band=LSB / 2, tolerance=F
         return 0.0
     last = int(np.nonzero(outside)[0][-1])
     if last + 1 >= window_times.size:
-        raise MeasureError("the signal is still outside its band at the end of the window")
+        raise DeadCircuit("the signal is still outside its band at the end of the window")
     # Interpolate the last entry into the band
     before, after = window_values[last] - final, window_values[last + 1] - final
     edge = band if before > 0 else -band
@@ -129,7 +134,7 @@ def settled_errors(codes, volts):
     low, high = volts[codes == FIRST].mean(), volts[codes == LAST].mean()
     span = high - low
     if abs(span - SPAN) > SPAN_TOLERANCE * SPAN:
-        raise MeasureError(f"span V({LAST}) - V({FIRST}) is {span:.4f} V, not within {SPAN_TOLERANCE:.0%} of {SPAN:.4f} V")
+        raise DeadCircuit(f"span V({LAST}) - V({FIRST}) is {span:.4f} V, not within {SPAN_TOLERANCE:.0%} of {SPAN:.4f} V")
     step = span / (LAST - FIRST)
     return (volts - (low + (codes - FIRST) * step)) / step
 
@@ -139,3 +144,14 @@ def worst(*figures):
     if not figures or any(figure is None or not math.isfinite(figure) for figure in figures):
         raise MeasureError("a figure is missing")
     return max(figures)
+
+
+def run(main, name):
+    """Run a bench's measurement: a dead circuit prints no figure, and an unreadable input is an error."""
+    try:
+        main()
+    except DeadCircuit as error:
+        print(f"{name}: no figure, the circuit failed: {error}")
+    except MeasureError as error:
+        print(f"{name}: error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -18,8 +18,7 @@ STARTUP_BAND = 0.05
 STARTUP_TOLERANCE = 0.30
 RAMP_THRESHOLD = 4.5
 
-# Bias current of the design at each corner, from the bias block's own runs
-BIAS_DESIGN = {"tt": 10e-6, "slow_cold": 10e-6, "fast_hot": 10e-6}
+BIAS_DESIGN = 10e-6
 
 
 def waveform(name, columns=2):
@@ -41,7 +40,7 @@ def tran():
             raise measure.MeasureError(f"no samples of code {code} at {time * 1e6:.2f} us")
         value = float(volts[inside].mean())
         if abs(value - level(code)) > measure.FINAL_TOLERANCE:
-            raise measure.MeasureError(f"code {code} settled at {value:.4f} V, not within 20 mV of {level(code):.4f} V")
+            raise measure.DeadCircuit(f"code {code} settled at {value:.4f} V, not within 20 mV of {level(code):.4f} V")
         codes.append(code)
         settled.append(value)
     errors = measure.settled_errors(codes, settled)
@@ -85,15 +84,11 @@ def startup_time(times, current, start, design):
     """Start-up of the bias current from start, against the final value at the end of the run."""
     final = float(current[-1])
     if abs(final - design) > STARTUP_TOLERANCE * design:
-        raise measure.MeasureError(f"bias current ends at {final * 1e6:.2f} uA, not within 30% of {design * 1e6:.1f} uA")
+        raise measure.DeadCircuit(f"bias current ends at {final * 1e6:.2f} uA, not within 30% of {design * 1e6:.1f} uA")
     return measure.settling_time(times, current, start, times[-1], final, STARTUP_BAND * final, STARTUP_TOLERANCE * design)
 
 
 def startup():
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    if corner not in BIAS_DESIGN:
-        raise measure.MeasureError(f"no design value of the bias current at corner {corner!r}")
-    design = BIAS_DESIGN[corner]
     found = {}
     for name in ("release", "ramp10u", "ramp1m"):
         times, values = waveform(f"startup_{name}.txt", 4)
@@ -107,17 +102,13 @@ def startup():
                 raise measure.MeasureError(f"VDDA never reaches {threshold:.3f} V in {name}")
             start = float(times[above[0]])
             print(f"startup: {name} peak VREFH current {reference.max() * 1e3:.3f} mA")
-        found[name] = startup_time(times, current, start, design)
+        found[name] = startup_time(times, current, start, BIAS_DESIGN)
         print(f"startup: {name} in {found[name] * 1e6:.3f} us, bias {current[-1] * 1e6:.2f} uA")
     print(f"time_us = {measure.worst(*found.values()) * 1e6:.4f}")
 
 
 if __name__ == "__main__":
     benches = {"tran": tran, "settle": settle, "wake": wake, "startup": startup}
-    try:
-        if len(sys.argv) != 2 or sys.argv[1] not in benches:
-            raise measure.MeasureError(f"usage: post.py {'|'.join(benches)}")
-        benches[sys.argv[1]]()
-    except measure.MeasureError as error:
-        print(f"post: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    if len(sys.argv) != 2 or sys.argv[1] not in benches:
+        sys.exit(f"usage: post.py {'|'.join(benches)}")
+    measure.run(benches[sys.argv[1]], sys.argv[1])

@@ -45,8 +45,8 @@ The plan of dac10 was reviewed before any design work by readers who had no part
    * - R7
      - While VDDA ramps with the reference present, up and down switches can conduct together and a PMOS well on VDDA is forward-biased from VREFH.
      - moderate
-     - Up-switch PMOS wells are tied to VREFH. The startup bench records the peak VREFH current during both ramps.
-     - startup bench at every corner.
+     - Up-switch PMOS wells are tied to VREFH. The startup bench records the peak VREFH current during both ramps. The first cut reads 2.79 mA at tt, so the down switches must be held off until the supply is good. That hold is not built yet and stands on the list of open items.
+     - startup bench at every corner (recorded run).
    * - R8
      - 100 codes held 3 us with a free-running clock need about 1.6e5 time points.
      - moderate
@@ -62,3 +62,13 @@ The plan of dac10 was reviewed before any design work by readers who had no part
      - moderate
      - The budget is one auxiliary step (1.76%), switches 1.4% and margin 8.8%.
      - dc bench iref_pp at every corner.
+   * - S1
+     - After PD is released at code 0 or 16 the input error is only millivolts, and the driver gate, parked at VDDA, would move at about 0.1 V/us, so OUT could stay 2 LSB off for about 10 us. The full-scale fall from 1023 to 0 has the same fault during its slew.
+     - serious
+     - A clamp in dac10_buffer pulls the driver gate down whenever the driver carries less than about 5 uA, so the gate waits near conduction after wake-up and falling slews.
+     - the project's rows wake_low_code (codes 0 and 16) and settling_full_scale (0 to 1023 and back) at every corner.
+   * - S2
+     - No planned run sets the passives against the transistors. At ss, -40 C and 4.5 V with low resistors the bias current rises while the PMOS pair has the least headroom at a 2.5 V input.
+     - moderate
+     - The bias no longer follows 1/R squared (see the note on the bias current spread), and the crossings ss at -40 C and 4.5 V with low passives and ff at 105 C and 5.5 V with high passives are run once for every block's shortest bench.
+     - make crossings, recorded on the page of recorded runs.

@@ -167,3 +167,33 @@ def test_by_code_orders_and_refuses_gaps():
     assert measure.by_code(shuffled, shuffled * 2.0)[5] == 10.0
     with pytest.raises(measure.MeasureError):
         measure.by_code(CODES[:-1], CODES[:-1] * 1.0)
+
+
+# A dead circuit against an unreadable input
+def test_dead_output_is_a_circuit_failure():
+    with pytest.raises(measure.DeadCircuit):
+        measure.check_span(np.zeros(measure.CODES))
+    times, values = exponential(True)
+    with pytest.raises(measure.DeadCircuit):
+        measure.settling_time(times, values * 0, 1e-6, 5e-6, 2.0)
+
+
+def test_missing_input_is_no_circuit_failure(tmp_path):
+    with pytest.raises(measure.MeasureError) as caught:
+        measure.read_columns(tmp_path / "absent.txt", 3)
+    assert not isinstance(caught.value, measure.DeadCircuit)
+
+
+def test_run_leaves_the_figure_out_for_a_dead_circuit(capsys):
+    def dead():
+        raise measure.DeadCircuit("no span")
+    measure.run(dead, "bench")
+    assert "no figure" in capsys.readouterr().out
+
+
+def test_run_fails_on_an_unreadable_input():
+    def unreadable():
+        raise measure.MeasureError("no file")
+    with pytest.raises(SystemExit) as caught:
+        measure.run(unreadable, "bench")
+    assert caught.value.code == 1
