@@ -107,10 +107,15 @@ DNL at the major carries (review case R6)
 
 From the dc bench at tt (``signoff sim signoff/dac10.toml dc --corner tt --samples 0``), with matched resistors: +0.0134 LSB into code 128, +0.0081 LSB into code 256 and -0.0004 LSB into code 512.
 
-CPU time of tran (review case R8)
----------------------------------
+CPU time of tran and dc (review case R8)
+----------------------------------------
 
-The tran bench at tt took 366 s of analysis time in one ngspice thread (``rusage time`` in its log), with 100 codes held 2.5 us each, a 10 ns step and a 10 ns maximum step. That is above the 5 minutes that the plan allows a corner. The run shared the machine with seven other runs.
+In the whole run of ``signoff run signoff/dac10.toml`` on 8 cores, the tran bench took 237 s (tt), 249 s (slow_cold) and 256 s (fast_hot) of analysis time in one ngspice thread each (``rusage time`` in its log), with 100 codes held 2.5 us each, a 10 ns step and a 10 ns maximum step. That is within the 5 minutes that the plan allows a corner. The dc bench is not: it took 428 s (tt), 445 s (slow_cold) and 312 s (fast_hot) of CPU time against a 2 minute target. In its sweep of the buffer over the ladder voltages, every point needs ngspice's gmin stepping, and no option tried (iteration limit, tolerances, gmin, shunt resistance) removed that. The whole run took 23 minutes.
+
+Noise against a hand estimate
+-----------------------------
+
+The kit can give a fully-on nfet_g5v0d10v5 negative thermal noise, and the down switches sit in the ladder's signal path, so the noise bench was checked by hand at tt. The ladder is a 10 kohm source, which gives 12.9 nV/rtHz at 27 C. The buffer's own input noise at 10 kHz is 39.5 nV/rtHz, from the development bench of the buffer, which the project does not keep. Together they give 41.5 nV/rtHz, and the noise bench (``signoff sim signoff/dac10.toml noise --corner tt --samples 0``) reads 41.6 nV/rtHz.
 
 Peak reference current on supply ramps (review case R7)
 -------------------------------------------------------

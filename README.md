@@ -26,7 +26,29 @@ dac10 is a 10-bit voltage-mode R-2R DAC hard macro for SKY130. It shares a 2.5 V
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one whole run of `signoff run signoff/dac10.toml` on the schematic netlists (the arrays are not drawn yet), at the corners tt (5.0 V, 27 C), slow_cold (ss, 4.5 V, -40 C, high passives, VCCD 1.62 V) and fast_hot (ff, 5.5 V, 105 C, low passives, VCCD 1.95 V). Mismatch rows take 20 fixed-seed samples at tt.
+
+| row | bench | limit | tt | slow_cold | fast_hot |
+| --- | --- | --- | --- | --- | --- |
+| INL, compensated (LSB) | dc | 0.4 | 0.039 | 0.041 | 0.050 |
+| reference current peak-to-peak (% of uncompensated span) | dc | 12 | 2.38 | 2.33 | 2.49 |
+| DNL under mismatch, worst of 20 samples (LSB) | dc | 0.75 | 0.53 | | |
+| INL under mismatch, worst of 20 samples (LSB, stretch) | dc | 1 | 0.59 | | |
+| output noise at 10 kHz, code 512 (nV/rtHz) | noise | 60 | 41.6 | 37.0 | 46.0 |
+| settling 16 to 1008 and back (us) | settle | 2 | 0.78 | 0.60 | 0.73 |
+| settling 0 to 1023 and back (us, own row) | settle | 2 | 0.93 | 0.62 | 0.89 |
+| wake at code 1008 (us) | wake | 5 | 1.37 | 1.46 | 1.38 |
+| wake at codes 0 and 16 (us, own row) | wake | 5 | 1.91 | 1.84 | 1.96 |
+| whole macro, 100 codes, logic in the loop (LSB) | tran | 1 | 0.035 | 0.035 | 0.046 |
+| buffer phase margin, worst of codes 16, 512, 1008 (deg) | loop | at least 50 | 60.3 | 60.8 | 54.8 |
+| bias start-up (us) | startup | 2 | 0.17 | 0.22 | 0.18 |
+| logic bench failures of 1024 codes | logic | 0 | 0 | | |
+| unknown outputs after reset | reset | 0 | 0 | | |
+| power at code 512 (mW) | supply | 4 | open | | |
+| model agreement (LSB) | model | 0.15 | open | | |
+| setup and hold slack, route violations | flow | 0, 0, 0 | open | | |
+
+Without compensation the same dc run gives 0.88 LSB of INL at tt, so the auxiliary DAC removes about 95% of the INL that the 50 ohm lines cause. The power row waits for the synthesized logic at transistor level. With the logic core in d_cosim, the same run's supply bench reads 2.27 mW at tt and 0.29 uA in power-down at fast_hot, figures that leave out the logic's own supply current. The runs that the plan review asked for, and the crossings that CI does not run, are recorded in `doc/runs.rst`.
 
 ## Pins
 
@@ -48,6 +70,7 @@ You need the sign-off command `signoff`, ngspice with its XSPICE code models and
 | --- | --- |
 | `make` | builds the logic and the bench stimulus, runs every bench once at the typical corner and prints the table of figures |
 | `make check` | builds everything, runs the tests of the measurement code, then `signoff run` whole on each configuration in `signoff/` |
+| `make crossings` | runs each block's shortest bench once at the crossings that CI does not run (about 20 minutes on 3 cores) |
 
 CI runs `.ci/run`, which installs what it needs and calls `make check`.
 
