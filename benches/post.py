@@ -17,6 +17,7 @@ STARTUP_LIMIT = 2e-6
 STARTUP_BAND = 0.05
 STARTUP_TOLERANCE = 0.30
 RAMP_THRESHOLD = 4.5
+PD_RELEASE = 2e-6
 
 BIAS_DESIGN = 10e-6
 
@@ -94,7 +95,7 @@ def startup():
         times, values = waveform(f"startup_{name}.txt", 4)
         supply, current, reference = values[:, 0], values[:, 1], -values[:, 2]
         if name == "release":
-            start = float(os.environ.get("DAC10_PD_RELEASE", "2e-6"))
+            start = PD_RELEASE
         else:
             threshold = min(RAMP_THRESHOLD, float(supply[-1])) - 1e-3
             above = np.nonzero(supply >= threshold)[0]
@@ -102,6 +103,8 @@ def startup():
                 raise measure.MeasureError(f"VDDA never reaches {threshold:.3f} V in {name}")
             start = float(times[above[0]])
             print(f"startup: {name} peak VREFH current {reference.max() * 1e3:.3f} mA")
+        if times[-1] - start < 2 * STARTUP_LIMIT:
+            raise measure.MeasureError(f"{name} ends {(times[-1] - start) * 1e6:.2f} us after its start, short of twice the limit")
         found[name] = startup_time(times, current, start, BIAS_DESIGN)
         print(f"startup: {name} in {found[name] * 1e6:.3f} us, bias {current[-1] * 1e6:.2f} uA")
     print(f"time_us = {measure.worst(*found.values()) * 1e6:.4f}")

@@ -110,7 +110,7 @@ From the dc bench at tt (``signoff sim signoff/dac10.toml dc --corner tt --sampl
 CPU time of tran and dc (review case R8)
 ----------------------------------------
 
-In the whole run of ``signoff run signoff/dac10.toml`` on 8 cores, the tran bench took 237 s (tt), 249 s (slow_cold) and 256 s (fast_hot) of analysis time in one ngspice thread each (``rusage time`` in its log), with 100 codes held 2.5 us each, a 10 ns step and a 10 ns maximum step. That is within the 5 minutes that the plan allows a corner. The dc bench is not: it took 428 s (tt), 445 s (slow_cold) and 312 s (fast_hot) of CPU time against a 2 minute target. In its sweep of the buffer over the ladder voltages, every point needs ngspice's gmin stepping, and no option tried (iteration limit, tolerances, gmin, shunt resistance) removed that. The whole run took 23 minutes.
+In the run of ``.ci/run`` on a fresh clone, on 8 cores with nothing else running, the tran bench took 230 s (tt), 234 s (slow_cold) and 214 s (fast_hot) of analysis time in one ngspice thread each (``rusage time`` in its log), with 100 codes held 2.5 us each, a 10 ns step and a 10 ns maximum step. That is within the 5 minutes that the plan allows a corner. The dc bench is not: it took 236 s (tt), 234 s (slow_cold) and 198 s (fast_hot) of CPU time against a 2 minute target, and 107 to 139 s for each mismatch sample, which sweeps only the compensated code. In its sweep of the buffer over the ladder voltages, every point needs ngspice's gmin stepping, and no option tried (iteration limit, tolerances, gmin, shunt resistance) removed that. The whole of ``make check`` took 765 s.
 
 Noise against a hand estimate
 -----------------------------
