@@ -32,3 +32,14 @@ Small switch legs
 -----------------
 
 At units=1 the switch devices are single narrow fingers in another model bin, so the bit-0 switch is about 5% above 64 times the bit-6 value, and its up and down resistances differ by up to 548 ohm at slow_cold. Against the 80 kohm leg this is below 0.01 LSB, so it was kept.
+
+Bench failures
+--------------
+
+The first wake deck ran its three codes as three transients with ``reset`` between them. d_cosim with Icarus runs only the first transient of an ngspice process, and the later ones gave a parked output. The wake stimulus now visits the three codes in one transient.
+
+In an ngspice control block, ``<`` inside a ``let`` is read as an input redirection, so the loop bench's liveness test was lost and no figure was printed. The decks now compare with ``lt``.
+
+The first dc deck swept the whole analog core over all codes. Every point needed ngspice's gmin stepping (about 1 s a point), which would take over half an hour a corner. The buffer input draws no current at DC, so the sweep is now split there: the arrays with their level shifters are swept over all codes, then the bias and buffer over the ladder voltages that the first sweep gives. The second sweep still needs gmin stepping at every point (see the recorded CPU times).
+
+The first post scripts exited with an error when the circuit was dead, which signoff counts as a bench that could not run rather than a failed row, so the planted faults were not caught. A dead circuit now leaves its figure out and the script exits normally, and only an unreadable input is an error.
