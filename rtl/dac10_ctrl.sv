@@ -19,6 +19,9 @@ module dac10_ctrl (
   localparam int LOAD_FIXED = $rtoi(LOAD * (2.0 ** LOAD_FRACTION) + 0.5);
   localparam int STEP_SHIFT = LOAD_FRACTION - 5;
 
+  // Code 0 draws no ladder current, so reset loads the whole constant load into the auxiliary DAC
+  localparam logic [5:0] AUX_RESET = 6'((LOAD_FIXED + (1 << (STEP_SHIFT - 1))) >>> STEP_SHIFT);
+
   // Own term of binary leg j with every other leg down
   function automatic int lsb_weight(input int j);
     return ((1 << LADDER_FRACTION) + 5 * (1 << (2 * j))) / 3;
@@ -71,7 +74,7 @@ module dac10_ctrl (
     if (!rst_n) begin
       therm  <= '0;
       binary <= '0;
-      aux    <= '0;
+      aux    <= AUX_RESET;
     end else begin
       therm  <= therm_next;
       binary <= lower;

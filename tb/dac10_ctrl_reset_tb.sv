@@ -11,6 +11,9 @@ module dac10_ctrl_reset_tb;
   logic [6:0] binary;
   logic [5:0] aux;
 
+  // Code 0 with its auxiliary code, so the reference lines carry their constant load from reset on
+  localparam logic [19:0] RESET_OUTPUTS = {6'd57, 7'd0, 7'd0};
+
   int unknowns = 0;
   int failures = 0;
 
@@ -33,7 +36,7 @@ module dac10_ctrl_reset_tb;
   initial begin
     // Hold reset with an unknown code and the clock running
     repeat (3) @(posedge clk);
-    #5 expect_known("in reset with an unknown code", '0);
+    #5 expect_known("in reset with an unknown code", RESET_OUTPUTS);
 
     // Release reset and load code 512
     code = 10'd512;
@@ -44,10 +47,10 @@ module dac10_ctrl_reset_tb;
     // Reset again while powered down
     pd = 1'b1;
     #5 rst_n = 1'b0;
-    #5 expect_known("in reset while powered down", '0);
+    #5 expect_known("in reset while powered down", RESET_OUTPUTS);
     #5 rst_n = 1'b1;
     repeat (2) @(posedge clk);
-    #5 expect_known("powered down after reset", '0);
+    #5 expect_known("powered down after reset", RESET_OUTPUTS);
 
     $display("unknowns = %0d", unknowns);
     $display("failures = %0d", failures);
