@@ -24,6 +24,11 @@ class DeadCircuit(MeasureError):
     """The circuit did not do what is measured, so the figure is left out and its row fails."""
 
 
+def level(code):
+    """Ideal output voltage of a code."""
+    return VREF * code / CODES
+
+
 def read_columns(path, columns):
     """Read a whitespace table of numbers, as ngspice's wrdata writes it."""
     path = Path(path)
@@ -155,3 +160,27 @@ def run(main, name):
     except MeasureError as error:
         print(f"{name}: error: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def line_transient(times, current, start, window, settled):
+    """Charge and peak of a line current over window from start, against its settled level.
+
+    The settled level is the mean over the interval settled, after the transient has died out.
+    Returns (charge in C, peak deviation in A, settled level in A).
+    """
+    times = np.asarray(times, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if times.size < 2 or np.any(np.diff(times) <= 0):
+        raise MeasureError("the waveform is empty or out of order")
+    if times[0] > start or times[-1] < max(start + window, settled[1]):
+        raise MeasureError(f"the waveform covers {times[0]:.3g} to {times[-1]:.3g} s, not the event at {start:.3g} s")
+    late = (times >= settled[0]) & (times <= settled[1])
+    if late.sum() < 2:
+        raise MeasureError(f"no samples of the settled level after {start:.3g} s")
+    level = float(np.trapezoid(current[late], times[late]) / (times[late][-1] - times[late][0]))
+    end = start + window
+    inside = (times > start) & (times < end)
+    grid = np.concatenate(([start], times[inside], [end]))
+    values = np.interp(grid, times, current) - level
+    charge = float(np.trapezoid(values, grid))
+    return charge, float(np.max(np.abs(values))), level

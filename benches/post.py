@@ -17,18 +17,21 @@ STARTUP_LIMIT = 2e-6
 STARTUP_BAND = 0.05
 STARTUP_TOLERANCE = 0.30
 RAMP_THRESHOLD = 4.5
-PD_RELEASE = 2e-6
+PD_RELEASE = 10e-6
+HOLD_ASSERTED_AT = 2.0
+HOLD_LOW = 0.1
 
 BIAS_DESIGN = 10e-6
+
+CHARGE_WINDOW = 0.5e-6
+CHARGE_SETTLED = (0.7e-6, 0.95e-6)
+LINE_LOAD = 1.771 * measure.VREF / 40e3
+LINE_TOLERANCE = 0.30
 
 
 def waveform(name, columns=2):
     table = measure.read_columns(Path(os.environ.get("SIGNOFF_DIR", ".")) / name, columns)
     return table[:, 0], table[:, 1:]
-
-
-def level(code):
-    return measure.VREF * code / measure.CODES
 
 
 def tran():
@@ -40,8 +43,8 @@ def tran():
         if not inside.any():
             raise measure.MeasureError(f"no samples of code {code} at {time * 1e6:.2f} us")
         value = float(volts[inside].mean())
-        if abs(value - level(code)) > measure.FINAL_TOLERANCE:
-            raise measure.DeadCircuit(f"code {code} settled at {value:.4f} V, not within 20 mV of {level(code):.4f} V")
+        if abs(value - measure.level(code)) > measure.FINAL_TOLERANCE:
+            raise measure.DeadCircuit(f"code {code} settled at {value:.4f} V, not within 20 mV of {measure.level(code):.4f} V")
         codes.append(code)
         settled.append(value)
     errors = measure.settled_errors(codes, settled)
@@ -56,7 +59,7 @@ def steps(times, volts, updates, pairs):
     for index in range(1, len(updates)):
         (_, before), (time, code) = updates[index - 1], updates[index]
         if (before, code) in pairs:
-            found[(before, code)] = measure.settling_time(times, volts, time, time + 2 * SETTLE_LIMIT, level(code))
+            found[(before, code)] = measure.settling_time(times, volts, time, time + 2 * SETTLE_LIMIT, measure.level(code))
     return found
 
 
@@ -75,7 +78,7 @@ def wake():
     times, values = waveform("wake_out.txt")
     found = {}
     for release, (_, code) in zip(stimulus.wake_releases(), stimulus.wake_updates()):
-        found[code] = measure.settling_time(times, values[:, 0], release, release + 2 * WAKE_LIMIT, level(code))
+        found[code] = measure.settling_time(times, values[:, 0], release, release + 2 * WAKE_LIMIT, measure.level(code))
         print(f"wake: code {code} in {found[code] * 1e6:.3f} us")
     print(f"time_us = {found[1008] * 1e6:.4f}")
     print(f"time_low_us = {measure.worst(found[16], found[0]) * 1e6:.4f}")
@@ -89,11 +92,21 @@ def startup_time(times, current, start, design):
     return measure.settling_time(times, current, start, times[-1], final, STARTUP_BAND * final, STARTUP_TOLERANCE * design)
 
 
+def line_peak(times, current, start, end):
+    """Largest current in either direction from start to end."""
+    times = np.asarray(times, dtype=float)
+    current = np.asarray(current, dtype=float)
+    inside = (times >= start) & (times <= end)
+    if times.size < 2 or np.count_nonzero(inside) < 2:
+        raise measure.MeasureError(f"no samples from {start * 1e6:.2f} to {end * 1e6:.2f} us")
+    return float(np.max(np.abs(current[inside])))
+
+
 def startup():
     found = {}
     for name in ("release", "ramp10u", "ramp1m"):
-        times, values = waveform(f"startup_{name}.txt", 4)
-        supply, current, reference = values[:, 0], values[:, 1], -values[:, 2]
+        times, values = waveform(f"startup_{name}.txt", 3)
+        supply, current = values[:, 0], values[:, 1]
         if name == "release":
             start = PD_RELEASE
         else:
@@ -102,7 +115,6 @@ def startup():
             if not above.size:
                 raise measure.MeasureError(f"VDDA never reaches {threshold:.3f} V in {name}")
             start = float(times[above[0]])
-            print(f"startup: {name} peak VREFH current {reference.max() * 1e3:.3f} mA")
         if times[-1] - start < 2 * STARTUP_LIMIT:
             raise measure.MeasureError(f"{name} ends {(times[-1] - start) * 1e6:.2f} us after its start, short of twice the limit")
         found[name] = startup_time(times, current, start, BIAS_DESIGN)
@@ -110,8 +122,65 @@ def startup():
     print(f"time_us = {measure.worst(*found.values()) * 1e6:.4f}")
 
 
+def hold_alive(times, supply, hold, current, name, rising, ramp_end, rest_end, loaded):
+    """The hold must be asserted at 2 V on a rising ramp and released at its top, where the reference carries its load."""
+    if not rising:
+        return
+    crossing = np.nonzero((times <= ramp_end) & (supply >= HOLD_ASSERTED_AT))[0]
+    if not crossing.size:
+        raise measure.MeasureError(f"VDDA never reaches {HOLD_ASSERTED_AT} V in {name}")
+    at = crossing[0]
+    if hold[at] < 0.5 * supply[at]:
+        raise measure.DeadCircuit(f"the hold is not asserted at {supply[at]:.2f} V of VDDA in {name}")
+    end = int(np.nonzero(times <= rest_end)[0][-1])
+    if hold[end] > HOLD_LOW:
+        raise measure.DeadCircuit(f"the hold is still at {hold[end]:.2f} V at the top of {name}")
+    if loaded and abs(-current[end] - LINE_LOAD) > LINE_TOLERANCE * LINE_LOAD:
+        raise measure.DeadCircuit(f"VREFH carries {-current[end] * 1e6:.1f} uA at the top of {name}, "
+                                  f"not within 30% of the constant load of {LINE_LOAD * 1e6:.1f} uA")
+
+
+def hold():
+    peaks = []
+    for run in ("pd_low", "pd_high"):
+        times, values = waveform(f"hold_{run}.txt", 5)
+        supply, held, high, low = values.T
+        for name, start, ramp_end, rest_end in stimulus.hold_segments():
+            if times[-1] < rest_end - 1e-9:
+                raise measure.MeasureError(f"the run with {run.replace('_', ' ')} ends before {name} does")
+            hold_alive(times, supply, held, high, name, name.startswith("rise"), ramp_end, rest_end, run == "pd_low")
+            peak_high, peak_low = line_peak(times, high, start, rest_end), line_peak(times, low, start, rest_end)
+            print(f"hold: {name} with {run.replace('_', ' ')}: peak {peak_high * 1e3:.3f} mA in VREFH "
+                  f"and {peak_low * 1e3:.3f} mA in VREFL")
+            peaks += [peak_high, peak_low]
+    print(f"peak_ma = {measure.worst(*peaks) * 1e3:.4f}")
+
+
+def charge():
+    times, values = waveform("charge_lines.txt", 3)
+    lines = {"VREFH": -values[:, 0], "VREFL": values[:, 1]}
+    worst_charge, worst_peak = 0.0, 0.0
+    for time, before, code in stimulus.charge_events():
+        found = {}
+        for name, current in lines.items():
+            settled = (time + CHARGE_SETTLED[0], time + CHARGE_SETTLED[1])
+            found[name] = measure.line_transient(times, current, time, CHARGE_WINDOW, settled)
+            level = found[name][2]
+            if abs(level - LINE_LOAD) > LINE_TOLERANCE * LINE_LOAD:
+                raise measure.DeadCircuit(f"{name} carries {level * 1e6:.1f} uA after {before} to {code}, "
+                                          f"not within 30% of the constant load of {LINE_LOAD * 1e6:.1f} uA")
+        charge_h, peak_h, _ = found["VREFH"]
+        peak_l = found["VREFL"][1]
+        print(f"charge: {before} to {code}: {charge_h * 1e12:+.2f} pC from VREFH, "
+              f"peak {peak_h * 1e3:.3f} mA in VREFH and {peak_l * 1e3:.3f} mA in VREFL")
+        worst_charge = max(worst_charge, abs(charge_h))
+        worst_peak = max(worst_peak, peak_h, peak_l)
+    print(f"charge_pc = {worst_charge * 1e12:.3f}")
+    print(f"peak_ma = {worst_peak * 1e3:.4f}")
+
+
 if __name__ == "__main__":
-    benches = {"tran": tran, "settle": settle, "wake": wake, "startup": startup}
+    benches = {"tran": tran, "settle": settle, "wake": wake, "startup": startup, "hold": hold, "charge": charge}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         sys.exit(f"usage: post.py {'|'.join(benches)}")
     measure.run(benches[sys.argv[1]], sys.argv[1])

@@ -11,9 +11,9 @@
 * the bias current is read through vmeter, whose default tolerance leaves a false tail of 1.5 uA
 .option reltol=1e-4 abstol=1e-13
 
-* PD release first, then VDDA ramps of 10 us and 1 ms with PD low
-.param vstart={vdd} ramp=10n pdlevel=1 release=2u
-vdda vdda 0 pwl(0 {vstart} {ramp} {vdd})
+* VDDA rises from 0 V over rise, and PD is released at release
+.param rise=1u pdlevel=1 release=10u
+vdda vdda 0 pwl(0 0 {rise} {vdd})
 vccd vccd 0 {vccd}
 vpd pd_drive 0 pwl(0 {vccd*pdlevel} {release} {vccd*pdlevel} {release+1n} 0)
 rpd pd_drive pd 100
@@ -36,19 +36,22 @@ cload out 0 50p
 .control
 set num_threads=1
 set wr_singlescale
-save v(vdda) i(vmeter) i(vref)
-tran 2n 6u 0 2n
-wrdata startup_release.txt v(vdda) i(vmeter) i(vref)
-alterparam vstart=0
-alterparam ramp=10u
+save v(vdda) i(vmeter)
+
+* Release PD once VDDA is up and the hold has let go, which avoids an operating point at full VDDA
+tran 5n 15u 0 5n
+wrdata startup_release.txt v(vdda) i(vmeter)
+
+* rising ramps with PD low
+alterparam rise=10u
 alterparam pdlevel=0
 reset
 tran 5n 16u 0 5n
-wrdata startup_ramp10u.txt v(vdda) i(vmeter) i(vref)
-alterparam ramp=1m
+wrdata startup_ramp10u.txt v(vdda) i(vmeter)
+alterparam rise=1m
 reset
-tran 100n 1.006m 0 100n
-wrdata startup_ramp1m.txt v(vdda) i(vmeter) i(vref)
+tran 500n 1.006m 0 500n
+wrdata startup_ramp1m.txt v(vdda) i(vmeter)
 rusage time
 .endc
 

@@ -25,14 +25,14 @@ cload out 0 50p
 .control
 set num_threads=1
 save v(out) v(vdda) v(vccd) v(ref) i(vdda) i(vccd) i(vref)
-tran 5n 20.2u 0 5n
+tran 5n 4.7u 0 5n
 
-* code 512 with the clock running, then power-down
+* code 512 with the clock running, then power-down with the clock still running
 let power = -(v(vdda) * i(vdda) + v(vccd) * i(vccd) + v(ref) * i(vref))
 let current = -(i(vdda) + i(vccd) + i(vref))
-meas tran level find v(out) at=10u
-meas tran running avg power from=5u to=10u
-meas tran parked avg current from=15u to=20.2u
+meas tran level find v(out) at=2.1u
+meas tran running avg power from=1.2u to=2.2u
+meas tran parked avg current from=3.7u to=4.7u
 let power_mw = running * 1e3
 let pd_ua = parked * 1e6
 

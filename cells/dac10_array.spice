@@ -3,6 +3,10 @@
 .subckt dac10_array lout pd5 pd5b vrefh vrefl pd t1 t2 t3 t4 t5 t6 t7 b0 b1 b2 b3 b4 b5 b6
 + a0 a1 a2 a3 a4 a5 vccd vdda vssa params: rail=200
 
+* supply-good detector and its lines to every switch
+xhold hold vdda vssa dac10_hold
+cwire_hold hold vssa 100f
+
 * power-down shifter
 xls_pd pd pd5 pd5b vccd vdda vssa dac10_ls
 cwire_pd5 pd5 vssa 300f
@@ -78,9 +82,9 @@ rrail_l vrefl ladder_vrefl sky130_fd_pr__res_generic_m3 w=4 l={rail}
 
 * ladder
 xladder lout t1h t1hb t2h t2hb t3h t3hb t4h t4hb t5h t5hb t6h t6hb t7h t7hb
-+ b0h b0hb b1h b1hb b2h b2hb b3h b3hb b4h b4hb b5h b5hb b6h b6hb pd5 pd5b ladder_vrefh ladder_vrefl vdda vssa dac10_ladder
++ b0h b0hb b1h b1hb b2h b2hb b3h b3hb b4h b4hb b5h b5hb b6h b6hb pd5 pd5b hold ladder_vrefh ladder_vrefl vdda vssa dac10_ladder
 
 * compensation DAC on the star points
-xauxdac a0h a0hb a1h a1hb a2h a2hb a3h a3hb a4h a4hb a5h a5hb pd5 pd5b vrefh vrefl vdda vssa dac10_auxdac
+xauxdac a0h a0hb a1h a1hb a2h a2hb a3h a3hb a4h a4hb a5h a5hb pd5 pd5b hold vrefh vrefl vdda vssa dac10_auxdac
 
 .ends dac10_array

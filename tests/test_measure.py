@@ -197,3 +197,39 @@ def test_run_fails_on_an_unreadable_input():
     with pytest.raises(SystemExit) as caught:
         measure.run(unreadable, "bench")
     assert caught.value.code == 1
+
+
+# Line charge of an update
+def pulse(amplitude, level=110e-6, start=1e-6, width=20e-9):
+    times = np.linspace(0, 3e-6, 30001)
+    current = np.full(times.size, level)
+    current[(times >= start + 10e-9) & (times < start + 10e-9 + width)] += amplitude
+    return times, current
+
+
+@pytest.mark.parametrize("amplitude", [2e-3, -2e-3])
+def test_line_charge_of_a_pulse_either_sign(amplitude):
+    times, current = pulse(amplitude)
+    charge, peak, level = measure.line_transient(times, current, 1e-6, 0.5e-6, (1.7e-6, 1.95e-6))
+    assert charge == pytest.approx(amplitude * 20e-9, rel=0.02)
+    assert peak == pytest.approx(2e-3, rel=1e-6)
+    assert level == pytest.approx(110e-6, rel=1e-9)
+
+
+def test_line_charge_counts_from_the_settled_level():
+    times, current = pulse(0.0)
+    current[times >= 1e-6] += 10e-6
+    charge, peak, level = measure.line_transient(times, current, 1e-6, 0.5e-6, (1.7e-6, 1.95e-6))
+    assert level == pytest.approx(120e-6, rel=1e-9)
+    assert charge == pytest.approx(0, abs=1e-16)
+    assert peak == pytest.approx(0, abs=1e-12)
+
+
+def test_line_charge_refuses_a_short_or_garbled_waveform():
+    times, current = pulse(1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.line_transient(times, current, 2.8e-6, 0.5e-6, (3.5e-6, 3.7e-6))
+    with pytest.raises(measure.MeasureError):
+        measure.line_transient(times[::-1], current[::-1], 1e-6, 0.5e-6, (1.7e-6, 1.95e-6))
+    with pytest.raises(measure.MeasureError):
+        measure.line_transient(times, current, 1e-6, 0.5e-6, (1.70001e-6, 1.70002e-6))
