@@ -8,12 +8,21 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 import measure
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 FAILURE = re.compile(r"(?im)^\s*error\b|simulation\(s\) aborted|timestep too small|interrupted due to error")
 PARENTS = ["cells/dac10_ladder.spice", "cells/dac10_auxdac.spice", "cells/dac10_array.spice", "cells/dac10_core.spice"]
+GUIDED = ("xcore.xbuffer.", "xcore.xarray.xhold.")
+UNGUIDED = re.compile(r"#|\.x0\.|\.nr\d+$")
+REQUIRED = ["xcore.xbuffer.tail", "xcore.xbuffer.drive", "xcore.xbuffer.mirror", "xcore.xarray.xhold.hold_n", "xcore.xarray.xhold.ngate"]
+STARTING = "Starting dynamic gmin stepping"
+RANGE = 64
+GUIDE_MARK = "dc-operating-point"
+SWEPT_MARK = "dc-swept"
 
 
 def environment(name):
@@ -46,8 +55,8 @@ def header():
     return [*(f'.include "{path}"' for path in includes), "vdda vdda 0 {vdd}", "vccd vccd 0 {vccd}", "vpd pd 0 0"]
 
 
-def array_deck(folder, aux_codes, rail, sweeps):
-    """The switched arrays over every code, with the auxiliary code of the truth table or none."""
+def code_lines(aux_codes, start):
+    """The shared reference with its lines, the code, and the bits of the code and of its auxiliary code."""
     points = ", ".join(f"{code}, {aux}" for code, aux in enumerate(aux_codes))
     bits = []
     for index in range(1, 8):
@@ -56,30 +65,51 @@ def array_deck(folder, aux_codes, rail, sweeps):
         bits.append(f"bb{index} b{index} 0 v = {{vccd}} * (floor((v(code) + 0.25) / {2 ** index}) - 2 * floor((v(code) + 0.25) / {2 ** (index + 1)}))")
     for index in range(6):
         bits.append(f"ba{index} a{index} 0 v = {{vccd}} * (floor((v(aux) + 0.25) / {2 ** index}) - 2 * floor((v(aux) + 0.25) / {2 ** (index + 1)}))")
-    control = []
-    for name, compensated in sweeps:
-        control += [f"alterparam comp={int(compensated)}", "reset", "dc vcode 0 1023 1", f"wrdata {folder}/{name}_array.txt v(lout) i(vref)"]
-    return "\n".join([
-        "* dac10 dc sweep of the arrays",
-        *header(),
-        f".param comp=1 rail={rail}",
-        "",
+    return [
         "* shared reference and its ground, each through its 50 ohm line",
         "vref ref 0 2.5",
         "rline_h ref vrefh 50",
         "rline_l vrefl 0 50",
         "",
         "* code, and the auxiliary code from the logic's truth table",
-        "vcode code 0 0",
-        f"baux aux 0 v = {{comp}} * pwl(v(code), {points})",
+        f"vcode code 0 {start}",
+        "vcomp comp 0 1",
+        f"baux aux 0 v = v(comp) * pwl(v(code), {points})",
         *bits,
+    ]
+
+
+def nodesets(solution):
+    return [f".nodeset v({node})={volts:.9g}" for node, volts in solution.items()]
+
+
+def core_deck(aux_codes, rail, start, solution, control):
+    """The connected core with its load, started from the operating point solution."""
+    return "\n".join([
+        "* dac10 dc sweep of the core",
+        *header(),
+        f".param rail={rail}",
         "",
-        "xarray lout pd5 pd5b vrefh vrefl pd t1 t2 t3 t4 t5 t6 t7 b0 b1 b2 b3 b4 b5 b6 a0 a1 a2 a3 a4 a5 vccd vdda 0 dac10_array rail={rail}",
+        *code_lines(aux_codes, start),
+        "",
+        "xcore out vrefh vrefl pd t1 t2 t3 t4 t5 t6 t7 b0 b1 b2 b3 b4 b5 b6 a0 a1 a2 a3 a4 a5 vccd vdda 0 dac10_core rail={rail}",
+        "rload out 0 10k",
+        "cload out 0 50p",
+        "",
+        "* Start every point from the buffer and hold voltages of an operating point near its",
+        "* range. Each point is a cold solve in HSPICE compatibility, and from the junction",
+        "* guess the buffer's loop and, in some mismatch samples, the hold's nanoampere",
+        "* reference do not converge, so the point would fall into gmin stepping.",
+        *nodesets(solution),
+        "",
+        "* Converge each point to 1 ppm. The default tolerances let a point stop up to",
+        "* 1 LSB short of its solution near full scale.",
+        ".options reltol=1e-6 vntol=1e-9",
         "",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
-        "save v(lout) i(vref)",
+        "save v(out) i(vref)",
         *control,
         ".endc",
         ".end",
@@ -87,49 +117,79 @@ def array_deck(folder, aux_codes, rail, sweeps):
     ])
 
 
-def buffer_deck(folder, name, lout):
-    """The bias and buffer over the ladder voltages of every code, in code order."""
-    points = ", ".join(f"{code}, {volts:.9e}" for code, volts in enumerate(lout))
-    return "\n".join([
-        "* dac10 dc sweep of the buffer",
-        *header(),
-        "vcode code 0 0",
-        f"blout lout 0 v = pwl(v(code), {points})",
-        "xshifter pd pd5 pd5b vccd vdda 0 dac10_ls",
-        "xbias ibias pd5 pd5b vdda 0 dac10_bias",
-        "xbuffer lout out out ibias pd5 pd5b vdda 0 dac10_buffer",
-        "rload out 0 10k",
-        "cload out 0 50p",
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "save v(out)",
-        "dc vcode 0 1023 1",
-        f"wrdata {folder}/{name}_out.txt v(out)",
-        ".endc",
-        ".end",
-        "",
-    ])
+def operating_point(centre):
+    """Print every node at the centre code of the next range."""
+    return [f"alter vcode {centre}", "alter vcomp 1", "save all", "op", f"echo {GUIDE_MARK}", "print all"]
 
 
 def simulate(folder, name, text):
     path = folder / f"{name}.sp"
     path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or FAILURE.search(done.stdout + done.stderr):
+    # Keep ngspice's notes in line with its echoes, so that each range gets its own count
+    done = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", str(path)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log = done.stdout
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or FAILURE.search(log):
         raise measure.MeasureError(f"ngspice failed, see {folder / name}.log")
+    return log
 
 
-def sweep(folder, name):
-    """Ladder voltage and reference current of every code, then the buffered output."""
-    table = measure.read_columns(folder / f"{name}_array.txt", 3)
-    lout = measure.by_code(table[:, 0], table[:, 1])
-    current = measure.by_code(table[:, 0], -table[:, 2])
-    simulate(folder, f"{name}_buffer", buffer_deck(folder, name, lout))
-    table = measure.read_columns(folder / f"{name}_out.txt", 2)
-    return measure.by_code(table[:, 0], table[:, 1]), current
+def guide(log):
+    """Buffer and hold voltages of the operating point printed after the guide mark."""
+    if GUIDE_MARK not in log:
+        raise measure.MeasureError("the deck printed no operating point")
+    printed = dict(re.findall(r"(?m)^(\S+) = (\S+)$", log.split(GUIDE_MARK)[-1]))
+    solution = {node: volts for node, volts in printed.items() if node.startswith(GUIDED) and not UNGUIDED.search(node)}
+    missing = [node for node in REQUIRED if node not in solution]
+    if missing:
+        raise measure.MeasureError(f"the operating point printed no {', '.join(missing)}")
+    try:
+        return {node: float(volts) for node, volts in solution.items()}
+    except ValueError:
+        raise measure.MeasureError("the operating point printed a voltage that is not a number") from None
+
+
+def read_range(folder, name, first):
+    """Codes, output voltage and reference current of one range."""
+    table = measure.read_columns(folder / f"{name}_{first}.txt", 3)
+    if np.rint(table[:, 0]).astype(int).tolist() != list(range(first, first + RANGE)):
+        raise measure.MeasureError(f"{name}_{first}.txt does not hold codes {first} to {first + RANGE - 1}")
+    return table
+
+
+def sweep(folder, aux_codes, rail, sweeps):
+    """The connected core over every code, a range at a time, each range started from an operating point at its centre."""
+    print(f"dc: solving the core at code {RANGE // 2}", flush=True)
+    solution = guide(simulate(folder, "guide", core_deck(aux_codes, rail, RANGE // 2, {}, operating_point(RANGE // 2))))
+    tables = {name: [] for name, _ in sweeps}
+    stepped = 0
+    for first in range(0, measure.CODES, RANGE):
+        control = []
+        for name, compensated in sweeps:
+            control += [f"alter vcomp {int(compensated)}", f"dc vcode {first} {first + RANGE - 1} 1",
+                        f"wrdata {folder}/{name}_{first}.txt v(out) i(vref)"]
+        control.append(f"echo {SWEPT_MARK}")
+        following = first + RANGE + RANGE // 2
+        if following < measure.CODES:
+            control += operating_point(following)
+        log = simulate(folder, f"range_{first}", core_deck(aux_codes, rail, first + RANGE // 2, solution, control))
+        if SWEPT_MARK not in log:
+            raise measure.MeasureError(f"the run of codes {first} to {first + RANGE - 1} did not finish its sweeps")
+        swept, after = log.split(SWEPT_MARK, 1)
+        count = swept.count(STARTING)
+        stepped += count
+        print(f"dc: codes {first} to {first + RANGE - 1}: {count} of {RANGE * len(sweeps)} points in gmin stepping"
+              + (", and the operating point at the next centre too" if STARTING in after else ""), flush=True)
+        for name, _ in sweeps:
+            tables[name].append(read_range(folder, name, first))
+        if following < measure.CODES:
+            solution = guide(log)
+    print(f"dc: {stepped} of {measure.CODES * len(sweeps)} points needed gmin stepping")
+    found = {}
+    for name, _ in sweeps:
+        table = np.concatenate(tables[name])
+        found[name] = measure.by_code(table[:, 0], table[:, 1]), measure.by_code(table[:, 0], -table[:, 2])
+    return found
 
 
 def main():
@@ -141,19 +201,21 @@ def main():
 
     # A mismatch sample needs only the compensated sweep, since iref_pp is judged at the corners
     sweeps = [("compensated", True)] + [("uncompensated", False)] * (not sampled)
-    print(f"dc: sweeping 1024 codes, {' and '.join(name for name, _ in sweeps)}", flush=True)
-    simulate(folder, "array", array_deck(folder, aux_codes, rail, sweeps))
-    volts, current = sweep(folder, "compensated")
+    print(f"dc: sweeping 1024 codes of the connected core, {' and '.join(name for name, _ in sweeps)}", flush=True)
+    found = sweep(folder, aux_codes, rail, sweeps)
+
+    volts, current = found["compensated"]
     measure.check_span(volts)
     steps = measure.dnl_steps(volts)
     for carry in (128, 256, 512):
         print(f"dc: DNL into code {carry}: {steps[carry - measure.FIRST - 1]:+.4f} LSB")
+    print(f"dc: output at code 0 {volts[0] * 1e3:.2f} mV")
     print(f"inl_lsb = {measure.inl_lsb(volts):.4f}")
     print(f"dnl_lsb = {measure.dnl_lsb(volts):.4f}")
     if sampled:
         return
 
-    volts_plain, current_plain = sweep(folder, "uncompensated")
+    volts_plain, current_plain = found["uncompensated"]
     measure.check_span(volts_plain)
     print(f"dc: reference current {current.min() * 1e6:.2f} to {current.max() * 1e6:.2f} uA compensated, "
           f"{current_plain.min() * 1e6:.2f} to {current_plain.max() * 1e6:.2f} uA uncompensated")
