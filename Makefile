@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -l $(KIT_VERILOG)/primitives.v -l $(KIT_VERILOG)/sky130_fd_sc_hd.v
 CONFIGS := $(filter-out %.limits.toml %.benches.toml,$(wildcard signoff/*.toml))
-BENCHES := dc tran settle wake supply noise loop startup logic reset
+BENCHES := dc tran settle wake supply noise loop startup hold charge logic reset
 JOBS ?= $(shell nproc)
 
 .PHONY: all build logic stimulus logic-bench reset-bench test signoff check table crossings clean
@@ -46,10 +46,16 @@ signoff: build
 
 check: build test signoff
 
-# Run each bench at the typical corner and print the table
+# Run each bench at the typical corner and print the table and the open rows.
+# signoff sim fails on every missed row, open ones too, so its status is kept and
+# only a miss that is neither open nor a stretch row fails the target.
 table: build
-	signoff sim signoff/dac10.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/signoff/typical
-	@cat build/signoff/typical/spec/table.md
+	@mkdir -p build/signoff
+	@status=0; signoff sim signoff/dac10.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/signoff/typical \
+	  > build/signoff/typical.log 2>&1 || status=$$?; \
+	cat build/signoff/typical.log; \
+	if [ -f build/signoff/typical/spec/table.md ]; then cat build/signoff/typical/spec/table.md; else echo "make: no table was written"; fi; \
+	$(PYTHON) benches/table.py build/signoff/typical.log $$status signoff/dac10.toml signoff/pending dac10
 
 # Run each block's shortest bench once at the crossings that CI does not run
 crossings: build
