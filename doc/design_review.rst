@@ -45,8 +45,8 @@ The plan of dac10 was reviewed before any design work by readers who had no part
    * - R7
      - While VDDA ramps with the reference present, up and down switches can conduct together and a PMOS well on VDDA is forward-biased from VREFH.
      - moderate
-     - Up-switch PMOS wells are tied to VREFH. The startup bench records the peak VREFH current during both ramps. The first cut reads 2.79 mA at tt, so the down switches must be held off until the supply is good. That hold is not built yet and stands on the list of open items.
-     - startup bench at every corner (recorded run).
+     - Up-switch PMOS wells are tied to VREFH. The first cut read 2.79 mA at tt on the ramps, so dac10_hold now holds the leg switches off until the supply is good (case V5).
+     - hold bench at every corner, which prints the peak current in both lines.
    * - R8
      - 100 codes held 3 us with a free-running clock need about 1.6e5 time points.
      - moderate
@@ -72,3 +72,93 @@ The plan of dac10 was reviewed before any design work by readers who had no part
      - moderate
      - The bias no longer follows 1/R squared (see the note on the bias current spread), and the crossings ss at -40 C and 4.5 V with low passives and ff at 105 C and 5.5 V with high passives are run once for every block's shortest bench.
      - make crossings, recorded on the page of recorded runs.
+
+Review of the first circuit
+---------------------------
+
+After the first circuit was complete, it was read again against the specification by a reader who had no part in it, with short single-corner simulations of the update transients, the supply ramps, the level shifter, wake-up and code 0, and the revised plan was worked by hand and with a nodal solve of the ladder. The cases V1 to V8 below were each checked before the plan was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Each update moves charge through the shared lines. The up PMOS gates of the thermometer legs swing by VDDA while their sources sit on VREFH, and every switched leg node swings by 2.5 V. At tt a 0 to 1023 update draws 13.85 pC from VREFH, and the step back drives 17.9 mA into VREFL (a peak of about 900 mV on an undecoupled 50 ohm line).
+     - serious
+     - Every final gate driver of the leg switches is a narrow long device scaled with the leg, so each big gate moves in tens of nanoseconds instead of one or two. The charge per update does not change, but its peak falls from 16 to 19 mA to 0.87 to 1.06 mA over the three corners. The peak is the project's own stretch row line_current_peak, met at tt and slow_cold.
+     - charge bench at every corner, before and after the fix (page of recorded runs).
+   * - V2
+     - Reset cleared the auxiliary code together with the code, so the reference lines carried no load until the first update and the shared span moved by about 11 mV.
+     - moderate
+     - Reset loads the auxiliary code of code 0 (57), computed from the same constant as every other code.
+     - reset test, which expects 57, and the logic bench.
+   * - V3
+     - The dc bench replayed the ladder voltage into the buffer through a B-source, an ideal source between two analog blocks.
+     - moderate
+     - The dc bench sweeps the connected core (arrays, switches, shifters, hold, bias and buffer with its load) in one circuit, at every corner and in every mismatch sample.
+     - dc bench, and its curve at tt against the first circuit's split sweep (page of recorded runs).
+   * - V4
+     - Under the sign-off setup every point of a .dc sweep is a fresh operating-point solve. The buffer's cold solve needed gmin stepping at every point, so a connected sweep would cost about 1 s a point.
+     - serious
+     - The cold solve of the buffer alone still needs gmin stepping, even open-loop and without its clamp, adaptive sink or power-down devices. Its folded cascode with the cascoded PMOS mirror is the cause, and no circuit change was made. The dc bench instead sweeps in ranges of 64 codes and starts every point from nodesets on the buffer and hold nodes of an operating point at the range's centre, taken in the run of the range before.
+     - dc bench, which prints the points in gmin stepping for every range and its CPU time (page of recorded runs).
+   * - V5
+     - While VDDA ramps with the reference present, the up and down sides of every leg conduct together: 2.79 mA from VREFH at tt and 4.03 mA at fast_hot. Releasing a hold dumps the legs' charge into VREFL, and a falling VDDA brings the shoot-through back.
+     - moderate
+     - dac10_hold, a supply-good detector with hysteresis, holds both sides of every leg off until VDDA is good, and asserts again on a falling VDDA. Each switch releases its down gate through its own long turn-on driver, over tens of nanoseconds.
+     - hold bench with rising and falling ramps of 10 us and 1 ms, PD low and high, at every corner (the project's row ramp_current).
+   * - V6
+     - Wires inside the arrays are invisible to capacitance-only extraction. A 72 um strap of minimum metal 1 is about 64 ohm.
+     - moderate
+     - The drawn arrays will use inner wires at least 1 um wide, put the series units of the ladder in the central slots, and list the longest strap of each leg in the layout scripts.
+     - dc bench on the extracted arrays at every corner, once the arrays are drawn (open item layout_arrays).
+   * - V7
+     - The power-down budget did not close once the logic's leakage and its clock-gate cell were counted.
+     - low
+     - The budget is restated. The supply bench will simulate the routed logic at transistor level with the clock running into power-down, and the figure decides whether the clock must stop ahead of the clock-gate cell.
+     - supply bench with the routed logic at fast_hot, once it exists (open item gate_netlist).
+   * - V8
+     - The note on wake-up at low codes said that code 0 settles at 1.3 to 2.7 mV because the clamp holds 5 uA in the driver.
+     - low
+     - The note is corrected from a run: code 0 sits at the VREFL pin voltage, with the clamp off.
+     - dc bench at tt, which prints the output at code 0 (page of recorded runs).
+
+Review of the connected sweep and the CI budget
+-----------------------------------------------
+
+The drawn-arrays work of an earlier attempt ran past CI's time limit three times. The causes were measured on the landed first circuit with short decks at tt, and the budget of each bench was read again against its measured CPU time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V9
+     - Every .dc point is a cold solve under the sign-off setup, and any deck that holds the buffer then gmin-steps the whole matrix. The connected core cost 1.2 to 1.6 s a code, so the dc bench alone would need about 7 CPU hours a CI run.
+     - serious
+     - The dc bench sweeps in ranges of 64 codes, each from nodesets on every buffer and hold node of an operating point at its centre. In the mismatch samples, six buffer nodes from a full-scale point of the buffer alone were not enough, and neither were the hold's two output nodes, so every node of both blocks is set.
+     - dc bench CPU time at every corner and in a sample (page of recorded runs), and the CI time of the landing.
+   * - V10
+     - A Newton solve that starts near its answer stops at the default reltol, up to 0.94 mV (0.38 LSB) from the true output.
+     - serious
+     - Every dc sweep sets reltol to 1e-6 and vntol to 1e-9.
+     - the connected curve at tt against the first circuit's split sweep (page of recorded runs).
+   * - V11
+     - The connected sweep at slow_cold and the ranges at the ends of the code had not been timed, and a range that falls back to cold solves adds minutes to every sample.
+     - serious
+     - The budget is 10 CPU minutes a corner. The bench prints the points in gmin stepping for every range, so a range that falls back is seen in every log. Under CI's load the corners take 11.8 to 13.2 CPU minutes and the samples 6.0 to 7.5 against 3.5, and CI still ends within its 60 minutes.
+     - dc bench CPU time and gmin-stepping counts at all three corners and in every sample of a sign-off run (page of recorded runs).
+   * - V16
+     - Moving every VDDA ramp out of the startup bench would leave the locked start-up row's ramp clause unmeasured.
+     - moderate
+     - The startup bench keeps PD release and the rising ramps with PD low that its row names. The hold bench runs the rising and falling ramps with PD low and high and prints the line currents.
+     - startup and hold benches at every corner, and the fault startup_disabled on the startup row.

@@ -26,12 +26,37 @@ With a fixed output sink the falling slew at slow_cold was 3.2 V/us against the 
 Wake-up at low codes
 --------------------
 
-In power-down the driver's gate sits at VDDA. After release at code 0 or 16 the input error is only millivolts, so the gate would move at about 0.1 V/us and OUT could stay 2 LSB off for about 10 us. A full-scale fall has the same fault during its slew. A clamp now compares a 1/5 copy of the driver with about 1 uA and pulls the driver's gate down whenever the driver carries less than about 5 uA. It is off in normal operation. Code 0 now settles at 1.3 to 2.7 mV instead of 0 V, because the clamp keeps about 5 uA in the driver.
+In power-down the driver's gate sits at VDDA. After release at code 0 or 16 the input error is only millivolts, so the gate would move at about 0.1 V/us and OUT could stay 2 LSB off for about 10 us. A full-scale fall has the same fault during its slew. A clamp now compares a 1/5 copy of the driver with about 1 uA and pulls the driver's gate down whenever the driver carries less than about 5 uA. It is off in normal operation, code 0 included: there the ladder output sits at the VREFL pin, which the constant load of 110.7 uA lifts through the 50 ohm line, so OUT reads 5.6 mV at tt and 6.3 mV at fast_hot, and the driver sources the output sink's current, far above the clamp's 5 uA (see the recorded run on code 0).
 
 Small switch legs
 -----------------
 
 At units=1 the switch devices are single narrow fingers in another model bin, so the bit-0 switch is about 5% above 64 times the bit-6 value, and its up and down resistances differ by up to 548 ohm at slow_cold. Against the 80 kohm leg this is below 0.01 LSB, so it was kept.
+
+Reference-line kicks on every update
+------------------------------------
+
+Every update moves charge through the shared lines, even though their static load is constant. The up PMOS gates swing by VDDA while their sources sit on VREFH, and each switched leg node swings by 2.5 V. With gate drivers that moved the big gates in one or two nanoseconds, the charge bench read peaks of 16.2 to 18.9 mA over the three corners away from the settled line current (up to 18.9 mA into VREFL on a step from 1023 to 0). The fix sizes every final gate driver narrow and long, with its length falling as the leg grows, so that the gates of the big legs move over tens of nanoseconds and the down turn-on, which dumps the leg charge into VREFL, is twice as slow again. The charge per update does not change (about 14 pC for a full-scale rise), but the worst peak falls to 0.87 to 1.06 mA.
+
+A first try kept the drivers' widths and only lengthened them to 20 um. Their large gate area then coupled the fast edge of the decode stage into the big gates, and the thermometer legs kicked about 1 mA into VREFH a few nanoseconds after each clock edge. Narrow drivers removed that kick.
+
+Supply ramps
+------------
+
+While VDDA ramped with the reference present, the up and down sides of every leg conducted together and drew 2.79 mA (tt) and 4.03 mA (fast_hot) from VREFH. dac10_hold now holds both sides of every leg off until VDDA is good. Three faults were met while it was built:
+
+- A detector whose nodes had to slew with VDDA could not follow a falling VDDA at its nanoampere currents, so it asserted too late. The comparator now compares VDDA with a stack that does not move with VDDA.
+- With the down gate's pull-down shared with the up gate's, the discharging up gate lifted the down gate at release, and 1.3 mA flowed from VREFH to VREFL. The down gate now has a pull-down path of its own.
+- Ending the soft-switching window at once put a 0.79 mA spike into the lines at slow_cold. The window now ends over about 1 us.
+
+The first hold also drove a soft-switching window: a timer, a bias line and eight weak-path devices in every switch that moved the gates over microseconds after a release. Its nanoampere nodes made every operating point of the macro fail gmin and source stepping and fall back to ngspice's transient operating point (52 s of analysis for one point of the loop bench at tt, against 11 s without the window), and raised the dc bench's Newton iterations from 30 to 42 a point. Since the switches' own long drivers already slow every gate edge to tens of nanoseconds, the window was removed: the hold now only holds both sides of every leg off, and each switch releases through its own drivers. Without the window the startup bench read a worst ramp peak of 0.70 mA at slow_cold (0.44 mA with it) and 0.24 mA at fast_hot, within the 1 mA row.
+
+The hold's assertion was then delayed by about 0.1 us again, with a pull-down of 0.42 by 20 um on hold_n and a 70 fF gate capacitor, so that a shorter dip of VDDA would park no leg. That nanoampere pull-down brought the transient fallback back: in the CI run of commit 87f3119, the operating points of the settle, tran, wake and charge benches at slow_cold and of the loop bench at tt and slow_cold failed gmin and source stepping (72 s of analysis for the settle bench's point at slow_cold, against 14 s with a minimum inverter), and every point of the dc bench's array sweep at fast_hot fell into gmin stepping (223 Newton iterations a point against 43), so that corner took 3257 s of CPU time against 731 s at tt. No bench or row asks for the filter, so the hold drives hold_n with a minimum inverter again and asserts at once.
+
+Hold chatter on slow ramps
+--------------------------
+
+The first hold bench ran every ramp in one transient and read 1.145 mA in VREFL at slow_cold, on the 1 ms rise with PD low, against the 1 mA row. At the release threshold (4.11 V) the hold toggled about 60 times within 2 us, and every toggle parked and released all legs. The detector's output good crosses the threshold of the first inverter at nanoamperes, so that inverter sat in its linear region, and the falling edge of hold coupled back through the next stage into good_n and asserted the hold again. The hysteresis that the detector feeds back through its own nanoampere branches is far too slow to stop that. The first inverter is now a Schmitt trigger, and the hold bench reads 0.43 mA at slow_cold with one clean release. The same chatter had made the startup bench's 1 ms ramp at slow_cold take 53,700 time points and 15.6 minutes of wall time in a sign-off run, of 935 s of analysis for the whole deck.
 
 Bench failures
 --------------
@@ -40,6 +65,19 @@ The first wake deck ran its three codes as three transients with ``reset`` betwe
 
 In an ngspice control block, ``<`` inside a ``let`` is read as an input redirection, so the loop bench's liveness test was lost and no figure was printed. The decks now compare with ``lt``.
 
-The first dc deck swept the whole analog core over all codes. Every point needed ngspice's gmin stepping (about 1 s a point), which would take over half an hour a corner. The buffer input draws no current at DC, so the sweep is now split there: the arrays with their level shifters are swept over all codes, then the bias and buffer over the ladder voltages that the first sweep gives. The second sweep still needs gmin stepping at every point (see the recorded CPU times).
+The first dc deck swept the whole analog core over all codes. Every point needed ngspice's gmin stepping (about 1 s a point), which would take over half an hour a corner. The sweep was then split at the buffer input, the arrays with their level shifters first and the bias and buffer over the ladder voltages next. That split put an ideal source between two analog blocks, and the dc bench now sweeps the connected core again (see the note on the connected sweep below).
 
 The first post scripts exited with an error when the circuit was dead, which signoff counts as a bench that could not run rather than a failed row, so the planted faults were not caught. A dead circuit now leaves its figure out and the script exits normally, and only an unreadable input is an error.
+
+A connected dc sweep at ngspice's default reltol of 1e-3 read 0.89 LSB of INL at tt, against 0.039 LSB from the split sweep, because each point of a cold solve may stop up to reltol times its voltage short of its solution, about 1 LSB at full scale. The connected sweep converges each point to 1e-6.
+
+The startup bench's PD-release run first began at full VDDA, whose operating point with the hold in place took 7.5 minutes. The run now ramps VDDA from 0 V in 1 us and releases PD at 10 us.
+
+Connected dc sweep
+------------------
+
+Under the sign-off setup every point of a .dc sweep is a cold solve, and the buffer's cold solve needs gmin stepping. The buffer alone, swept over its input, needed gmin stepping at every point even open-loop, and with its clamp, its adaptive sink, its power-down devices or its Miller capacitor removed. With the bias references and the input pair alone it converged in 9 Newton iterations a point, with the folded cascode added in 19, and with the cascoded PMOS mirror added it needed gmin stepping again. A longer Newton limit (itl1 of 300 and 1000), the old fixed-step gmin stepping and source stepping did not converge it either, so the circuit was left as it is and the bench starts every point from nodesets.
+
+The first connected bench set nodesets on six buffer nodes from an operating point of the buffer alone at full scale, and on the hold's outputs hold_n and good. At tt that gave about 58 Newton iterations and 0.2 s a code. In the mismatch samples it did not hold: in a sign-off run none of five samples had finished its first range of 128 codes after 284 s, because every point fell into gmin stepping (about 2,300 Newton iterations a point in sample 1). Sample 9 also needed the hold's inner nodes set, because its nanoampere reference does not converge from the junction guess. Raising gmin to 1e-10 S, which had cured the hold in the arrays-only sweep of the split bench, sent every point of the connected core at tt into gmin stepping (70,363 iterations for 32 codes, against 1,856). Nodesets on every buffer and hold node of an operating point at code 512 converged codes 0 to 7 and 384 to 391 in all eight samples tried, but not codes 1016 to 1023, where the input pair's tail sits about 0.9 V higher.
+
+The bench then swept in ranges of 128 codes, every point of a range started from nodesets on every buffer and hold node of an operating point at the range's centre, which the run of the range before computed from its own nodesets. In the 20 mismatch samples of a sign-off run at tt the sweeps converged at about 37 Newton iterations a point, but the operating point at the next centre, 128 codes from its nodesets, fell into gmin stepping in up to 4 ranges of a sample. A split run of one such range at slow_cold in 16 sweeps of 16 codes had no point in gmin stepping. The ranges are now 64 codes wide, and in the CI run of this landing no such operating point and at most 3 points of a run needed gmin stepping. More nodesets cost time at every iteration of the initial phase, KLU sent the operating points into gmin and source stepping, and device bypass was slower.

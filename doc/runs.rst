@@ -1,12 +1,170 @@
 Recorded runs
 =============
 
-These runs were made once, outside CI, on the schematic netlists, with the command given under each heading. Each was run at the typical corner (tt, 5.0 V, 27 C) unless the heading names another. Where a later change of the circuit moves a figure, the run is made again and this page is updated.
+These runs were made once, outside CI unless the section says otherwise, with the command given under each heading, at the typical corner (tt, 5.0 V, 27 C) unless the heading names another. Every run is on the schematic netlists, since the resistor arrays are not drawn yet. The present circuit is the first circuit with dac10_hold and the slower gate drivers of the leg switches, and each section says which of the two it ran. Where a later change moves a figure, the run is made again and this page is updated.
+
+CI run of this landing
+----------------------
+
+The ``.ci/run`` of commit a317d19 on a fresh clone, with an empty HOME and a copy of the shared folder beside it, exited 0 with SIGNOFF OPEN, the three planted faults caught and 56 tests passed. ``make check`` took 2,861 s of wall time on 8 cores, and the script and its children used 277 CPU minutes (273.7 user and 3.6 system, from ``times`` at its end). During its first 20 minutes other single-thread runs of this page shared the machine. The spec runs took 2,694 s and the fault runs 163 s. The dc bench took about 30 minutes of that wall time, its 23 runs eight at a time, and the three tran runs, which start only after it, the last 15 minutes.
+
+Connected dc sweep (review cases V3, V4 and V9 to V11)
+------------------------------------------------------
+
+The dc bench sweeps the connected core (arrays, switches, shifters, hold, bias and buffer with its 10 kohm and 50 pF load) over every code, compensated and uncompensated at each corner and compensated in each mismatch sample. It runs in ranges of 64 codes, one ngspice process a range. Every point of a range starts from nodesets on every node of the buffer and of the hold, taken from an operating point at the range's centre, which the process of the range before solves from its own nodesets. The first range starts from a cold operating point at code 32. Every sweep converges each point to a reltol of 1e-6 and a vntol of 1e-9.
+
+Three attempts were timed. Each shared the 8 cores with other runs, as the table says, and a run among eight at once takes about 1.5 times as long as one among four:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+     - CPU time
+   * - One process a sweep, every point from nodesets on six buffer nodes of the buffer alone at full scale and on the hold's outputs hold_n and good
+     - 58 Newton iterations a point at tt, but in the mismatch samples every point fell into gmin stepping (about 2,300 iterations a point in sample 1)
+     - 0.2 s a code at tt (32 codes, four runs at once); no sample had finished its first 128 codes after 284 s, and the run was stopped
+   * - Ranges of 128 codes, nodesets on every buffer and hold node of an operating point at each range's centre (``signoff sim signoff/dac10.toml dc --corner tt --samples 20``, and the dc bench of a whole sign-off run, eight runs at once)
+     - the sweeps converged, but the operating point at the next centre, 128 codes from its nodesets, fell into gmin stepping in up to 7 of the 8 ranges of a run
+     - 517 s at tt, 725 s at slow_cold and 535 s at fast_hot, and 264 to 338 s a sample
+   * - Ranges of 64 codes, as the bench now runs
+     - at most 3 points of a run in gmin stepping (5 of the 23 runs had any), and every operating point at the next centre converged without it
+     - 706 s at tt, 792 s at slow_cold and 780 s at fast_hot, and 360 to 450 s a sample, in the CI run of this landing, eight runs at once
+
+The plan's budget is 10 CPU minutes a corner and 3.5 a sample. Under CI's load the corners take 11.8 to 13.2 minutes and the samples 6.0 to 7.5, so both budgets are missed, and the dc bench used 172 of the CI run's 277 CPU minutes. A point costs about 37 Newton iterations and 0.34 s among eight runs at once, against 0.2 s with four runs. Fewer nodesets gave the same iterations, KLU sent every operating point into gmin and source stepping, and device bypass was slower (one range of 32 codes at tt, each variant run four at once).
+
+The connected sweep was compared at tt with the first circuit's split sweep, in which the arrays are swept first and the bias and buffer are then swept over the ladder voltages through a source (``signoff sim signoff/dac10.toml dc --corner tt --samples 0`` in a work tree of commit aa8a9b4, 265 s of CPU time). Against the connected sweep of the CI run at tt, the largest difference of the output is 2.17 uV compensated and 2.09 uV uncompensated (under 0.001 LSB), the two INL curves differ by at most 0.00089 LSB, and the reference currents agree within 0.33 pA. The split sweep reads an INL of 0.0393 LSB and the connected one 0.0388 LSB. Both read a DNL of 0.0322 LSB, an uncompensated INL of 0.8752 LSB and an iref_pp of 2.377 %.
+
+Reset load (review case V2)
+---------------------------
+
+Reset now loads the auxiliary code of code 0, 57, so the reference lines carry the constant load of 110.7 uA from reset on. The reset test expects 57 on the auxiliary outputs in reset, in reset while powered down and after reset while powered down, and the logic bench still finds no code that differs from the nodal solution (``make logic-bench reset-bench``: 0 failures, 0 unknowns, smallest distance to a rounding tie 6.13e-4).
+
+Reference-line charge (review case V1)
+--------------------------------------
+
+The charge bench runs the whole macro with its logic in the loop through full-scale steps, major carries and PD release at code 512, and integrates the current of each 50 ohm line over 0.5 us after each event against the line's settled level. Before the fix, the first circuit with the charge bench added to it (``signoff sim signoff/dac10.toml charge --corner CORNER --samples 0``, run by an earlier attempt at this work on the first circuit's cells). After the fix, the present circuit, in the CI run of this landing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Charge from VREFH, worst update (pC), before
+     - after
+     - Peak line current (mA), before
+     - after
+   * - tt
+     - 13.85
+     - 15.06
+     - 17.93
+     - 0.977
+   * - slow_cold
+     - 13.65
+     - 14.64
+     - 18.89
+     - 0.872
+   * - fast_hot
+     - 14.02
+     - 15.39
+     - 16.21
+     - 1.060
+
+Before the fix the worst peak was always the step to a low code (1023 to 0, or 1008 to 16) and flowed into VREFL, where every leg that goes down dumps its charge. After it, the worst is the same step in VREFH, where the up PMOS gates turn off. The charge does not fall, because the gates still swing by VDDA. The project's stretch row of 1 mA is met at tt and slow_cold and missed at fast_hot, and it stands on the list of open items with its best figure.
+
+The fix was tried first on the switched arrays alone (a deck of dac10_array with the code pins driven through 100 ohm and 1 ns edges, over 8 us, which the project does not keep), in 2 to 3 CPU minutes a run against 4.5 for the whole macro:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Final gate drivers
+     - Worst peak at tt (mA)
+     - at fast_hot (mA)
+   * - as in the first circuit (l of 0.5 and 1 um, width with the leg)
+     - 17.16
+     -
+   * - every driver 20 um long, width with the leg
+     - 1.73
+     - 1.64
+   * - the same with the pull-ups of the up and down gates halved
+     - 1.22
+     - 1.31
+   * - 0.42 um wide, length 537.6/units up to 20 um, down turn-on twice as long
+     - 0.90
+     - 0.98
+
+The wide long drivers coupled the decode stage's fast edge through their gate area into the big gates, which kicked about 1 mA into VREFH a few nanoseconds after each clock edge. The narrow drivers, now in dac10_switch, removed that kick.
+
+Supply ramps and the hold (review cases R7, V5 and V16)
+-------------------------------------------------------
+
+Without the hold, the first circuit's startup bench read a peak VREFH current of 2.792 mA at tt and 4.030 mA at fast_hot on the rising 10 us and 1 ms ramps, with the shared reference present (``signoff sim signoff/dac10.toml startup --corner tt,fast_hot --samples 0`` in a work tree of commit aa8a9b4). While VDDA is below about 1.6 V the up-switch PMOS cannot be turned off, and the down NMOS devices turn on as VDDA rises, so both conduct together.
+
+The hold bench ramps VDDA up over 1 ms, down over 10 us, up over 10 us and down over 1 ms, each followed by 30 us at its final level, once with PD low and once with PD high, at code 512 with the clock held still. It prints the peak current of each line over each ramp and its rest. From the CI run of this landing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst ramp peak, either line (mA)
+     - Worst case
+     - Analysis time of both runs (s)
+   * - tt
+     - 0.239
+     - 10 us rise with PD low, VREFL
+     - 44
+   * - slow_cold
+     - 0.426
+     - 10 us rise with PD low, VREFL
+     - 48
+   * - fast_hot
+     - 0.271
+     - 10 us rise with PD low, VREFL
+     - 49
+
+The detector's thresholds below were read from the hold output that the same runs saved, with PD low:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Release on a 1 ms rise (V)
+     - Assertion on a 1 ms fall (V)
+     - Release on a 10 us rise (V)
+     - Assertion on a 10 us fall (V)
+   * - tt
+     - 3.48
+     - 3.30
+     - 3.73
+     - 2.62
+   * - slow_cold
+     - 4.11
+     - 3.95
+     - 4.36
+     - 3.04
+   * - fast_hot
+     - 2.79
+     - 2.58
+     - 2.94
+     - 2.10
+
+The hold releases at least 0.39 V below the 4.5 V floor of VDDA on a slow rise at slow_cold, and 0.14 V below it on a 10 us rise, where the detector's nanoampere nodes lag the ramp. At fast_hot a 10 us fall asserts it at 2.10 V, under the 2.2 V that the plan asked for, and the falling ramps there still draw at most 0.140 mA, against a constant load of 123 uA. The hold still asserts once more after its first release, for 34 ns on the 10 us rise at tt and for 192 ns on the 1 ms rise at fast_hot, before it releases for good. The peaks above include those toggles, and every leg releases through its own slow turn-on driver, so the figure stays far from the 1 mA row.
+
+The hold alone draws 157 nA at fast_hot, read as the mean VDDA current of a transient from 40 to 60 us after a 10 us rise, in a deck of the cell alone that the project does not keep.
+
+Bias start-up (review cases R4 and V16)
+---------------------------------------
+
+The startup bench releases PD at 10 us after a 1 us rise of VDDA, and ramps VDDA up over 10 us and over 1 ms with PD low. In the CI run of this landing the bias reached and stayed within 5% of its final value 0.176 us after PD release at tt, 0.215 us at slow_cold and 0.168 us at fast_hot (final values 9.86, 8.78 and 11.48 uA), and it was already in band when VDDA rose through 4.5 V on every ramp. With the hold's Schmitt trigger the bench takes 24 to 32 s of analysis a corner. The planted fault startup_disabled leaves the bias at 0 uA at every corner, so the bench prints no figure.
+
+Code 0 (review case V8)
+-----------------------
+
+The dc bench prints the output at code 0. In the CI run of this landing it read 5.61 mV at tt, 5.12 mV at slow_cold and 6.27 mV at fast_hot. That is the VREFL pin, which the constant load of 99 to 123 uA lifts through the 50 ohm line, followed by the buffer. At code 0 the driver sources the output sink's current of about 190 uA, far above the 5 uA below which the clamp acts, so the clamp is off.
 
 Ladder-only rails (review case R1)
 ----------------------------------
 
-The dc bench was run with the ladder-only rails of dac10_array at three lengths of metal 3, 4 um wide, set through ``DAC10_RAIL_UM``::
+The dc bench of the first circuit was run with the ladder-only rails of dac10_array at three lengths of metal 3, 4 um wide, set through ``DAC10_RAIL_UM``::
 
     DAC10_RAIL_UM=864.1 signoff sim signoff/dac10.toml dc --corner tt --samples 0
 
@@ -39,7 +197,7 @@ The slope is about 0.013 LSB per ohm of each rail, close to the 0.015 LSB of the
 Planted circuit faults (review case R3)
 ---------------------------------------
 
-Each fault patch was applied to a copy of the project, which was then built and run with::
+Each fault patch was applied to a copy of the first circuit, which was then built and run with::
 
     signoff sim signoff/dac10.toml startup settle wake tran noise --corner tt --samples 0
 
@@ -71,14 +229,12 @@ Each fault patch was applied to a copy of the project, which was then built and 
      - 41.6
      - no figure
 
-With the start-up disabled, settle, tran and noise still pass, because each of them begins from a DC operating point, and ngspice finds the running state of the beta multiplier there. The fault is caught where the bias must start by itself: on PD release and on the supply ramps (startup), and after power-down (wake). With the PD shifter stuck high every bench that needs the macro alive prints no figure.
+With the start-up disabled, settle, tran and noise still pass, because each of them begins from a DC operating point, and ngspice finds the running state of the beta multiplier there. The fault is caught where the bias must start by itself: on PD release and on the supply ramps (startup), and after power-down (wake). With the PD shifter stuck high every bench that needs the macro alive prints no figure. In CI the fault pd_shifter_stuck now reruns the loop bench, which costs about 15 s of analysis a corner against about 200 s for the wake bench, and in the CI run of this landing its loop bench printed no phase margin at any corner.
 
 Buffer loop and step directions (review case R2)
 ------------------------------------------------
 
-::
-
-    signoff sim signoff/dac10.toml loop settle --corner tt --samples 0
+From the first circuit (``signoff sim signoff/dac10.toml loop --corner tt --samples 0``):
 
 .. list-table::
    :header-rows: 1
@@ -100,32 +256,27 @@ Buffer loop and step directions (review case R2)
      - 4.51
      - 65.6
 
-Settling to 0.5 LSB takes 0.600 us from code 16 to 1008 and 0.784 us back. The full-scale steps take 0.614 us from 0 to 1023 and 0.932 us back.
+The buffer has not changed since, and the loop bench's arrays set only its input level. In the CI run of this landing the present circuit settled to 0.5 LSB in 0.632 us from code 16 to 1008 and 0.844 us back at tt, 0.637 and 0.556 us at slow_cold, and 0.763 and 0.751 us at fast_hot. The full-scale steps took 0.648 and 0.991 us at tt, 0.653 and 0.549 us at slow_cold, and 0.780 and 0.950 us at fast_hot. In the first circuit the steps at tt took 0.600 and 0.784 us, and 0.614 and 0.932 us, so the slower gate drivers cost about 0.06 us.
 
 DNL at the major carries (review case R6)
 -----------------------------------------
 
-From the dc bench at tt (``signoff sim signoff/dac10.toml dc --corner tt --samples 0``), with matched resistors: +0.0134 LSB into code 128, +0.0081 LSB into code 256 and -0.0004 LSB into code 512.
+From the dc bench at tt in the CI run of this landing, with matched resistors: +0.0134 LSB into code 128, +0.0081 LSB into code 256 and -0.0005 LSB into code 512.
 
-CPU time of tran and dc (review case R8)
+CPU time of the benches (review case R8)
 ----------------------------------------
 
-In the run of ``.ci/run`` on a fresh clone, on 8 cores with nothing else running, the tran bench took 230 s (tt), 234 s (slow_cold) and 214 s (fast_hot) of analysis time in one ngspice thread each (``rusage time`` in its log), with 100 codes held 2.5 us each, a 10 ns step and a 10 ns maximum step. That is within the 5 minutes that the plan allows a corner. The dc bench is not: it took 236 s (tt), 234 s (slow_cold) and 198 s (fast_hot) of CPU time against a 2 minute target, and 107 to 139 s for each mismatch sample, which sweeps only the compensated code. In its sweep of the buffer over the ladder voltages, every point needs ngspice's gmin stepping, and no option tried (iteration limit, tolerances, gmin, shunt resistance) removed that. The whole of ``make check`` took 765 s.
+In the CI run of this landing each transient bench ran in one ngspice thread among eight runs at once. Analysis time a corner (tt, slow_cold, fast_hot): tran 917, 1,055 and 807 s, settle 194, 204 and 167 s, wake 196, 239 and 211 s, charge 258, 296 and 228 s, hold 44, 48 and 49 s, startup 24, 32 and 24 s, loop 15, 18 and 20 s, noise 20, 21 and 14 s, and supply 62 s at tt and 43 s at fast_hot. The tran bench holds 100 codes 2.5 us each with a 10 ns step and a 10 ns maximum step. In the first circuit's CI run it took 214 to 234 s a corner. The slower gate edges and the hold brought it to 807 to 1,055 s, over the 9 minutes that the plan allows. The operating points of the tran, settle, wake, charge, loop and supply benches at some corners converged only through ngspice's transient fallback, which signoff notes.
 
 Noise against a hand estimate
 -----------------------------
 
-The kit can give a fully-on nfet_g5v0d10v5 negative thermal noise, and the down switches sit in the ladder's signal path, so the noise bench was checked by hand at tt. The ladder is a 10 kohm source, which gives 12.9 nV/rtHz at 27 C. The buffer's own input noise at 10 kHz is 39.5 nV/rtHz, from the development bench of the buffer, which the project does not keep. Together they give 41.5 nV/rtHz, and the noise bench (``signoff sim signoff/dac10.toml noise --corner tt --samples 0``) reads 41.6 nV/rtHz.
-
-Peak reference current on supply ramps (review case R7)
--------------------------------------------------------
-
-From the startup bench at tt, the VREFH line carries up to 2.79 mA during the 10 us and the 1 ms VDDA ramps, with the shared reference present. While VDDA is below about 1.6 V the up-switch PMOS cannot be turned off, and the down NMOS devices turn on as VDDA rises, so both conduct together. This is above the 1 mA at which the plan holds the down switches off until the supply is good. That hold is not built yet and is on the list of open items.
+The kit can give a fully-on nfet_g5v0d10v5 negative thermal noise, and the down switches sit in the ladder's signal path, so the noise bench was checked by hand at tt. The ladder is a 10 kohm source, which gives 12.9 nV/rtHz at 27 C. The buffer's own input noise at 10 kHz is 39.5 nV/rtHz, from the development bench of the buffer, which the project does not keep. Together they give 41.5 nV/rtHz, and the noise bench reads 41.57 nV/rtHz in the CI run of this landing.
 
 Crossings
 ---------
 
-Each block's shortest bench was run once at the crossings that CI does not run, with ``make crossings`` (the configuration in ``signoff/crossings``). Every crossing corner holds the low VCCD of 1.62 V except sf, fs (1.8 V) and ff_hot_high_passives (1.95 V).
+Each block's shortest bench was run once on the first circuit at the crossings that CI does not run, with ``make crossings`` (the configuration in ``signoff/crossings``). Every crossing corner holds the low VCCD of 1.62 V except sf, fs (1.8 V) and ff_hot_high_passives (1.95 V).
 
 .. list-table::
    :header-rows: 1
@@ -200,3 +351,61 @@ Each block's shortest bench was run once at the crossings that CI does not run, 
      - 35.7 to 48.7
 
 Every crossing meets every row. The thinnest is the phase margin with low passives at ss and -40 C (53.4 degrees at code 512), where the bias current is highest and the unity-gain frequency rises to 6.0 MHz. This is the case of review S2. The next thinnest is ff at 4.5 V and 105 C (54.7 degrees).
+
+On the present circuit only the two benches of the new block were run at the crossings (``signoff sim signoff/crossings/dac10_crossings.toml hold startup``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Worst ramp peak (mA)
+     - Worst case
+     - Release on a 1 ms rise (V)
+     - Assertion on a 1 ms fall (V)
+     - Bias start-up (us)
+   * - ss_hot
+     - 0.297
+     - 1 ms rise, PD high, VREFL
+     - 3.13
+     - 2.92
+     - 0.273
+   * - ff_low_supply
+     - 0.185
+     - 1 ms rise, PD low, VREFH
+     - 2.79
+     - 2.59
+     - 0.201
+   * - sf
+     - 0.288
+     - 1 ms rise, PD low, VREFH
+     - 3.66
+     - 3.48
+     - 0.159
+   * - fs
+     - 0.358
+     - 1 ms rise, PD high, VREFL
+     - 3.31
+     - 3.13
+     - 0.202
+   * - shifter_stress
+     - 0.643
+     - 1 ms rise, PD high, VREFL
+     - 4.12
+     - 3.95
+     - 0.202
+   * - ss_cold_low_passives
+     - 0.630
+     - 1 ms rise, PD high, VREFL
+     - 4.17
+     - 4.01
+     - 0.154
+   * - ff_hot_high_passives
+     - 0.170
+     - 1 ms rise, PD low, VREFH
+     - 2.72
+     - 2.50
+     - 0.197
+
+Every crossing meets the 1 mA row and the 2 us start-up row. The latest release is on the 10 us rise at ss, -40 C and 4.5 V with low passives, at 4.43 V, because the detector's nanoampere nodes lag a fast ramp. That still lies below the 4.5 V floor of VDDA.
+
+The dc, settle, wake, loop and noise benches have not been run at the crossings on the present circuit, and that stands on the list of open items.

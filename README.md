@@ -1,6 +1,6 @@
 # dac10
 
-dac10 is a 10-bit voltage-mode R-2R DAC hard macro for SKY130. It shares a 2.5 V reference and its analog ground with an ADC through 50 ohm lines on each side. A voltage-mode ladder draws a reference current that depends on the code, and shared wiring turns that current into code-dependent drops and so into INL. Instead of reference and ground buffers, dac10 uses reference-current compensation. A 6-bit auxiliary resistor DAC, built from the ladder's unit resistor and binary-weighted in conductance, draws the complement of the ladder current, so both lines carry a constant load. The auxiliary code comes from a SystemVerilog block that sums the closed-form ladder current of the 3-bit thermometer plus 7-bit binary segmentation, and it is registered with the main code on the 20 MHz update clock. A two-stage Miller buffer with a PMOS input pair drives the output, and a beta-multiplier bias with start-up feeds it. The circuit is hand-written SPICE on g5v0d10v5 devices and 40 kohm res_high_po units.
+dac10 is a 10-bit voltage-mode R-2R DAC hard macro for SKY130. It shares a 2.5 V reference and its analog ground with an ADC through 50 ohm lines on each side. A voltage-mode ladder draws a reference current that depends on the code, and shared wiring turns that current into code-dependent drops and so into INL. Instead of reference and ground buffers, dac10 uses reference-current compensation. A 6-bit auxiliary resistor DAC, built from the ladder's unit resistor and binary-weighted in conductance, draws the complement of the ladder current, so both lines carry a constant load. The auxiliary code comes from a SystemVerilog block that sums the closed-form ladder current of the 3-bit thermometer plus 7-bit binary segmentation, and it is registered with the main code on the 20 MHz update clock. A two-stage Miller buffer with a PMOS input pair drives the output, and a beta-multiplier bias with start-up feeds it. A supply-good detector holds every leg switch off while VDDA ramps, so the shared reference is not shorted through the legs. The circuit is hand-written SPICE on g5v0d10v5 devices and 40 kohm res_high_po units.
 
 ```
  D[9:0], CLK, RST_N        VCCD                              VDDA
@@ -9,6 +9,7 @@ dac10 is a 10-bit voltage-mode R-2R DAC hard macro for SKY130. It shares a 2.5 V
                      | (logic)    |  A[5:0]         |              |   | ladder 15, aux 6   |
                      +------------+---------------->|              |   +--------------------+
  PD ------------------------------------------------> dac10_ls x1 --> PD5 to bias, buffer, switches
+                                                     dac10_hold ----> HOLD to every switch
                                                                           |          |
  VREFH o--50 ohm line--*(star)--+---------------------+-------------------+          |
                                 | dac10_ladder_r 37 R | dac10_aux_r 63 R                |
@@ -26,29 +27,31 @@ dac10 is a 10-bit voltage-mode R-2R DAC hard macro for SKY130. It shares a 2.5 V
 
 ## Results
 
-Every figure below comes from one whole run of `signoff run signoff/dac10.toml` on the schematic netlists (the arrays are not drawn yet), at the corners tt (5.0 V, 27 C), slow_cold (ss, 4.5 V, -40 C, high passives, VCCD 1.62 V) and fast_hot (ff, 5.5 V, 105 C, low passives, VCCD 1.95 V). Mismatch rows take 20 fixed-seed samples at tt.
+Every figure below comes from the schematic netlists (the arrays are not drawn yet), in the `.ci/run` of commit a317d19 on a fresh clone, which ran `signoff run signoff/dac10.toml` whole and ended SIGNOFF OPEN. The corners are tt (5.0 V, 27 C), slow_cold (ss, 4.5 V, -40 C, high passives, VCCD 1.62 V) and fast_hot (ff, 5.5 V, 105 C, low passives, VCCD 1.95 V). Mismatch rows take 20 fixed-seed samples at tt.
 
 | row | bench | limit | tt | slow_cold | fast_hot |
 | --- | --- | --- | --- | --- | --- |
 | INL, compensated (LSB) | dc | 0.4 | 0.039 | 0.041 | 0.050 |
 | reference current peak-to-peak (% of uncompensated span) | dc | 12 | 2.38 | 2.33 | 2.49 |
-| DNL under mismatch, worst of 20 samples (LSB) | dc | 0.75 | 0.53 | | |
-| INL under mismatch, worst of 20 samples (LSB, stretch) | dc | 1 | 0.59 | | |
+| DNL under mismatch, worst of 20 samples (LSB) | dc | 0.75 | 0.43 | | |
+| INL under mismatch, worst of 20 samples (LSB, stretch) | dc | 1 | 0.44 | | |
 | output noise at 10 kHz, code 512 (nV/rtHz) | noise | 60 | 41.6 | 37.0 | 46.0 |
-| settling 16 to 1008 and back (us) | settle | 2 | 0.78 | 0.60 | 0.73 |
-| settling 0 to 1023 and back (us, own row) | settle | 2 | 0.93 | 0.62 | 0.89 |
-| wake at code 1008 (us) | wake | 5 | 1.37 | 1.46 | 1.38 |
+| settling 16 to 1008 and back (us) | settle | 2 | 0.84 | 0.64 | 0.76 |
+| settling 0 to 1023 and back (us, own row) | settle | 2 | 0.99 | 0.65 | 0.95 |
+| wake at code 1008 (us) | wake | 5 | 1.37 | 1.49 | 1.37 |
 | wake at codes 0 and 16 (us, own row) | wake | 5 | 1.91 | 1.84 | 1.96 |
 | whole macro, 100 codes, logic in the loop (LSB) | tran | 1 | 0.035 | 0.035 | 0.046 |
 | buffer phase margin, worst of codes 16, 512, 1008 (deg) | loop | at least 50 | 60.3 | 60.8 | 54.8 |
-| bias start-up (us) | startup | 2 | 0.17 | 0.22 | 0.18 |
+| bias start-up (us) | startup | 2 | 0.18 | 0.22 | 0.17 |
+| peak line current on VDDA ramps (mA, own row) | hold | 1 | 0.24 | 0.43 | 0.27 |
+| peak line current on updates (mA, own stretch row) | charge | 1 | 0.98 | 0.87 | 1.06 |
 | logic bench failures of 1024 codes | logic | 0 | 0 | | |
 | unknown outputs after reset | reset | 0 | 0 | | |
 | power at code 512 (mW) | supply | 4 | open | | |
 | model agreement (LSB) | model | 0.15 | open | | |
 | setup and hold slack, route violations | flow | 0, 0, 0 | open | | |
 
-Without compensation the same dc run gives 0.88 LSB of INL at tt, so the auxiliary DAC removes about 95% of the INL that the 50 ohm lines cause. The power row waits for the synthesized logic at transistor level. With the logic core in d_cosim, the same run's supply bench reads 2.27 mW at tt and 0.29 uA in power-down at fast_hot, figures that leave out the logic's own supply current. The runs that the plan review asked for, and the crossings that CI does not run, are recorded in `doc/runs.rst`.
+Without compensation the same dc runs give 0.88 LSB of INL at tt, so the auxiliary DAC removes about 95% of the INL that the 50 ohm lines cause. The dc bench sweeps the connected core, with every block as transistors and nothing ideal between them. The power row waits for the synthesized logic at transistor level. With the logic core in d_cosim, the same run's supply bench reads 2.27 mW at tt and 0.81 uA in power-down at fast_hot, 1.5 us after PD rises, figures that leave out the logic's own supply current. The peak line current of an update misses its stretch row at fast_hot, and stands on the list of open items. The runs that the design reviews asked for, and the crossings that CI does not run, are recorded in `doc/runs.rst`.
 
 ## Pins
 
@@ -62,15 +65,17 @@ Without compensation the same dc run gives 0.88 LSB of INL at tt, so the auxilia
 | PD | input | VCCD | power-down, active high |
 | OUT | output | 0 to 2.5 V | buffered output into 10 kohm in parallel with 50 pF |
 
+After RST_N the code is 0 and the auxiliary code is 57, so the reference lines carry their constant load from reset on. While VDDA is below about 4.1 V at slow_cold (2.8 V at fast_hot), dac10_hold keeps both sides of every leg switch off, whatever PD and the code are.
+
 ## Using the project
 
 You need the sign-off command `signoff`, ngspice with its XSPICE code models and Icarus Verilog's ivlng library for d_cosim, Icarus Verilog, the sky130A kit under `$PDK_ROOT`, and Python 3 with numpy and pytest. `signoff` is the project's sign-off. It prints its verdict on its last line, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list of open items in `signoff/pending`.
 
 | command | what it does |
 | --- | --- |
-| `make` | builds the logic and the bench stimulus, runs every bench once at the typical corner and prints the table of figures |
+| `make` | builds the logic and the bench stimulus, runs every bench once at the typical corner, and prints the table of figures and the open rows by name. It fails only where a row that is neither open nor a stretch row misses, or a bench cannot run. |
 | `make check` | builds everything, runs the tests of the measurement code, then `signoff run` whole on each configuration in `signoff/` |
-| `make crossings` | runs each block's shortest bench once at the crossings that CI does not run (about 20 minutes on 3 cores) |
+| `make crossings` | runs each block's shortest bench once at the crossings that CI does not run |
 
 CI runs `.ci/run`, which installs what it needs and calls `make check`.
 
@@ -78,11 +83,11 @@ CI runs `.ci/run`, which installs what it needs and calls `make check`.
 
 | folder | contents |
 | --- | --- |
-| `cells/` | one SPICE subcircuit a file: the leaf cells dac10_ladder_r, dac10_aux_r, dac10_switch, dac10_ls, dac10_buffer and dac10_bias, and the parents dac10_ladder, dac10_auxdac, dac10_array, dac10_core and dac10 |
+| `cells/` | one SPICE subcircuit a file: the leaf cells dac10_ladder_r, dac10_aux_r, dac10_switch, dac10_ls, dac10_hold, dac10_buffer and dac10_bias, and the parents dac10_ladder, dac10_auxdac, dac10_array, dac10_core and dac10 |
 | `rtl/` | dac10_ctrl, the compensation logic |
 | `tb/` | the logic's self-checking bench, its reset test, its truth table and the d_cosim wrapper |
 | `benches/` | the ngspice decks and command benches, named as the figures of the specification name them, and the measurement code |
-| `signoff/` | the configuration, the locked limits and the list of open items |
+| `signoff/` | the configuration, the locked limits, the list of open items and the configuration of the crossings |
 | `tests/` | tests of the measurement code, and the planted faults |
 | `doc/` | the design review, notes on design failures, and recorded runs |
 
