@@ -155,7 +155,7 @@ The drawn-arrays work of an earlier attempt ran past CI's time limit three times
    * - V11
      - The connected sweep at slow_cold and the ranges at the ends of the code had not been timed, and a range that falls back to cold solves adds minutes to every sample.
      - serious
-     - The budget is 10 CPU minutes a corner. The bench prints the points in gmin stepping for every range, so a range that falls back is seen in every log. Under CI's load the corners take 11.8 to 13.2 CPU minutes and the samples 6.0 to 7.5 against 3.5, and CI still ends within its 60 minutes.
+     - The budget is 10 CPU minutes a corner. The bench prints the points in gmin stepping for every range, so a range that falls back is seen in every log. Under CI's load the corners take 10.6 to 11.7 CPU minutes and the samples 5.5 to 6.4 against 3.5, and CI still ends in 36 minutes.
      - dc bench CPU time and gmin-stepping counts at all three corners and in every sample of a sign-off run (page of recorded runs).
    * - V16
      - Moving every VDDA ramp out of the startup bench would leave the locked start-up row's ramp clause unmeasured.

@@ -6,7 +6,9 @@ These runs were made once, outside CI unless the section says otherwise, with th
 CI run of this landing
 ----------------------
 
-The ``.ci/run`` of commit a317d19 on a fresh clone, with an empty HOME and a copy of the shared folder beside it, exited 0 with SIGNOFF OPEN, the three planted faults caught and 56 tests passed. ``make check`` took 2,861 s of wall time on 8 cores, and the script and its children used 277 CPU minutes (273.7 user and 3.6 system, from ``times`` at its end). During its first 20 minutes other single-thread runs of this page shared the machine. The spec runs took 2,694 s and the fault runs 163 s. The dc bench took about 30 minutes of that wall time, its 23 runs eight at a time, and the three tran runs, which start only after it, the last 15 minutes.
+The ``.ci/run`` of commit 4fc7c41 on a fresh clone, with an empty HOME, a copy of the shared folder beside it and nothing else running on the machine, exited 0 with SIGNOFF OPEN, the three planted faults caught and 56 tests passed. ``make check`` took 2,178 s of wall time on 8 cores, and the script and its children used 228 CPU minutes (224.8 user and 3.2 system, from ``times`` at its end). The spec runs took 2,036 s and the fault runs 138 s. The dc bench took about 21 minutes of that wall time, its 23 runs eight at a time, and the three tran runs, which start only after it, most of the rest. Later commits change only this page.
+
+An earlier run of the same tree (commit a317d19) gave every figure to the last digit printed, in 2,861 s and 277 CPU minutes, while other single-thread runs shared the machine for its first 20 minutes. The figures on this page and in the README come from that run, and the times from the run of 4fc7c41 unless a section says otherwise.
 
 Connected dc sweep (review cases V3, V4 and V9 to V11)
 ------------------------------------------------------
@@ -29,9 +31,9 @@ Three attempts were timed. Each shared the 8 cores with other runs, as the table
      - 517 s at tt, 725 s at slow_cold and 535 s at fast_hot, and 264 to 338 s a sample
    * - Ranges of 64 codes, as the bench now runs
      - at most 3 points of a run in gmin stepping (5 of the 23 runs had any), and every operating point at the next centre converged without it
-     - 706 s at tt, 792 s at slow_cold and 780 s at fast_hot, and 360 to 450 s a sample, in the CI run of this landing, eight runs at once
+     - 634 s at tt, 703 s at slow_cold and 661 s at fast_hot, and 329 to 383 s a sample, in the CI run of 4fc7c41, eight runs at once
 
-The plan's budget is 10 CPU minutes a corner and 3.5 a sample. Under CI's load the corners take 11.8 to 13.2 minutes and the samples 6.0 to 7.5, so both budgets are missed, and the dc bench used 172 of the CI run's 277 CPU minutes. A point costs about 37 Newton iterations and 0.34 s among eight runs at once, against 0.2 s with four runs. Fewer nodesets gave the same iterations, KLU sent every operating point into gmin and source stepping, and device bypass was slower (one range of 32 codes at tt, each variant run four at once).
+The plan's budget is 10 CPU minutes a corner and 3.5 a sample. Under CI's load the corners take 10.6 to 11.7 minutes and the samples 5.5 to 6.4, so both budgets are missed, and the dc bench used 151 of the CI run's 228 CPU minutes. A point costs about 37 Newton iterations and about 0.3 s among eight runs at once, against 0.2 s with four runs. Fewer nodesets gave the same iterations, KLU sent every operating point into gmin and source stepping, and device bypass was slower (one range of 32 codes at tt, each variant run four at once).
 
 The connected sweep was compared at tt with the first circuit's split sweep, in which the arrays are swept first and the bias and buffer are then swept over the ladder voltages through a source (``signoff sim signoff/dac10.toml dc --corner tt --samples 0`` in a work tree of commit aa8a9b4, 265 s of CPU time). Against the connected sweep of the CI run at tt, the largest difference of the output is 2.17 uV compensated and 2.09 uV uncompensated (under 0.001 LSB), the two INL curves differ by at most 0.00089 LSB, and the reference currents agree within 0.33 pA. The split sweep reads an INL of 0.0393 LSB and the connected one 0.0388 LSB. Both read a DNL of 0.0322 LSB, an uncompensated INL of 0.8752 LSB and an iref_pp of 2.377 %.
 
@@ -111,15 +113,15 @@ The hold bench ramps VDDA up over 1 ms, down over 10 us, up over 10 us and down 
    * - tt
      - 0.239
      - 10 us rise with PD low, VREFL
-     - 44
+     - 34
    * - slow_cold
      - 0.426
      - 10 us rise with PD low, VREFL
-     - 48
+     - 37
    * - fast_hot
      - 0.271
      - 10 us rise with PD low, VREFL
-     - 49
+     - 28
 
 The detector's thresholds below were read from the hold output that the same runs saved, with PD low:
 
@@ -154,7 +156,7 @@ The hold alone draws 157 nA at fast_hot, read as the mean VDDA current of a tran
 Bias start-up (review cases R4 and V16)
 ---------------------------------------
 
-The startup bench releases PD at 10 us after a 1 us rise of VDDA, and ramps VDDA up over 10 us and over 1 ms with PD low. In the CI run of this landing the bias reached and stayed within 5% of its final value 0.176 us after PD release at tt, 0.215 us at slow_cold and 0.168 us at fast_hot (final values 9.86, 8.78 and 11.48 uA), and it was already in band when VDDA rose through 4.5 V on every ramp. With the hold's Schmitt trigger the bench takes 24 to 32 s of analysis a corner. The planted fault startup_disabled leaves the bias at 0 uA at every corner, so the bench prints no figure.
+The startup bench releases PD at 10 us after a 1 us rise of VDDA, and ramps VDDA up over 10 us and over 1 ms with PD low. In the CI run of this landing the bias reached and stayed within 5% of its final value 0.176 us after PD release at tt, 0.215 us at slow_cold and 0.168 us at fast_hot (final values 9.86, 8.78 and 11.48 uA), and it was already in band when VDDA rose through 4.5 V on every ramp. With the hold's Schmitt trigger the bench takes 18 to 23 s of analysis a corner in the CI run of 4fc7c41. The planted fault startup_disabled leaves the bias at 0 uA at every corner, so the bench prints no figure.
 
 Code 0 (review case V8)
 -----------------------
@@ -266,7 +268,7 @@ From the dc bench at tt in the CI run of this landing, with matched resistors: +
 CPU time of the benches (review case R8)
 ----------------------------------------
 
-In the CI run of this landing each transient bench ran in one ngspice thread among eight runs at once. Analysis time a corner (tt, slow_cold, fast_hot): tran 917, 1,055 and 807 s, settle 194, 204 and 167 s, wake 196, 239 and 211 s, charge 258, 296 and 228 s, hold 44, 48 and 49 s, startup 24, 32 and 24 s, loop 15, 18 and 20 s, noise 20, 21 and 14 s, and supply 62 s at tt and 43 s at fast_hot. The tran bench holds 100 codes 2.5 us each with a 10 ns step and a 10 ns maximum step. In the first circuit's CI run it took 214 to 234 s a corner. The slower gate edges and the hold brought it to 807 to 1,055 s, over the 9 minutes that the plan allows. The operating points of the tran, settle, wake, charge, loop and supply benches at some corners converged only through ngspice's transient fallback, which signoff notes.
+In the CI run of 4fc7c41 each transient bench ran in one ngspice thread among eight runs at once. Analysis time a corner (tt, slow_cold, fast_hot): tran 682, 779 and 625 s, settle 133, 136 and 107 s, wake 153, 158 and 138 s, charge 170, 184 and 146 s, hold 34, 37 and 28 s, startup 19, 23 and 18 s, loop 11, 10 and 10 s, noise 15, 12 and 10 s, and supply 46 s at tt and 34 s at fast_hot. The tran bench holds 100 codes 2.5 us each with a 10 ns step and a 10 ns maximum step. In the first circuit's CI run it took 214 to 234 s a corner. The slower gate edges and the hold brought it to 625 to 779 s, over the 9 minutes that the plan allows at every corner. The charge bench misses its budget of 3 CPU minutes by 4 s at slow_cold, and the hold bench takes under a minute against its 3. The operating points of the tran, settle, wake, charge, loop and supply benches at some corners converged only through ngspice's transient fallback, which signoff notes.
 
 Noise against a hand estimate
 -----------------------------
