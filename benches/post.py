@@ -122,10 +122,14 @@ def startup():
     print(f"time_us = {measure.worst(*found.values()) * 1e6:.4f}")
 
 
-def hold_alive(times, supply, hold, current, name, rising, ramp_end, rest_end, loaded):
+def check_line_load(level, where):
+    """A settled line must carry the constant load, or the legs are parked or dead."""
+    if abs(level - LINE_LOAD) > LINE_TOLERANCE * LINE_LOAD:
+        raise measure.DeadCircuit(f"{where} carries {level * 1e6:.1f} uA, not within 30% of the constant load of {LINE_LOAD * 1e6:.1f} uA")
+
+
+def hold_alive(times, supply, hold, current, name, ramp_end, rest_end, loaded):
     """The hold must be asserted at 2 V on a rising ramp and released at its top, where the reference carries its load."""
-    if not rising:
-        return
     crossing = np.nonzero((times <= ramp_end) & (supply >= HOLD_ASSERTED_AT))[0]
     if not crossing.size:
         raise measure.MeasureError(f"VDDA never reaches {HOLD_ASSERTED_AT} V in {name}")
@@ -135,9 +139,8 @@ def hold_alive(times, supply, hold, current, name, rising, ramp_end, rest_end, l
     end = int(np.nonzero(times <= rest_end)[0][-1])
     if hold[end] > HOLD_LOW:
         raise measure.DeadCircuit(f"the hold is still at {hold[end]:.2f} V at the top of {name}")
-    if loaded and abs(-current[end] - LINE_LOAD) > LINE_TOLERANCE * LINE_LOAD:
-        raise measure.DeadCircuit(f"VREFH carries {-current[end] * 1e6:.1f} uA at the top of {name}, "
-                                  f"not within 30% of the constant load of {LINE_LOAD * 1e6:.1f} uA")
+    if loaded:
+        check_line_load(-current[end], f"VREFH at the top of {name}")
 
 
 def hold():
@@ -148,7 +151,8 @@ def hold():
         for name, start, ramp_end, rest_end in stimulus.hold_segments():
             if times[-1] < rest_end - 1e-9:
                 raise measure.MeasureError(f"the run with {run.replace('_', ' ')} ends before {name} does")
-            hold_alive(times, supply, held, high, name, name.startswith("rise"), ramp_end, rest_end, run == "pd_low")
+            if name.startswith("rise"):
+                hold_alive(times, supply, held, high, name, ramp_end, rest_end, run == "pd_low")
             peak_high, peak_low = line_peak(times, high, start, rest_end), line_peak(times, low, start, rest_end)
             print(f"hold: {name} with {run.replace('_', ' ')}: peak {peak_high * 1e3:.3f} mA in VREFH "
                   f"and {peak_low * 1e3:.3f} mA in VREFL")
@@ -165,10 +169,7 @@ def charge():
         for name, current in lines.items():
             settled = (time + CHARGE_SETTLED[0], time + CHARGE_SETTLED[1])
             found[name] = measure.line_transient(times, current, time, CHARGE_WINDOW, settled)
-            level = found[name][2]
-            if abs(level - LINE_LOAD) > LINE_TOLERANCE * LINE_LOAD:
-                raise measure.DeadCircuit(f"{name} carries {level * 1e6:.1f} uA after {before} to {code}, "
-                                          f"not within 30% of the constant load of {LINE_LOAD * 1e6:.1f} uA")
+            check_line_load(found[name][2], f"{name} after {before} to {code}")
         charge_h, peak_h, _ = found["VREFH"]
         peak_l = found["VREFL"][1]
         print(f"charge: {before} to {code}: {charge_h * 1e12:+.2f} pC from VREFH, "
