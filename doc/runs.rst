@@ -6,9 +6,9 @@ These runs were made once, outside CI unless the section says otherwise, with th
 CI run of this landing
 ----------------------
 
-The ``.ci/run`` of commit 4fc7c41 on a fresh clone, with an empty HOME, a copy of the shared folder beside it and nothing else running on the machine, exited 0 with SIGNOFF OPEN, the three planted faults caught and 56 tests passed. ``make check`` took 2,178 s of wall time on 8 cores, and the script and its children used 228 CPU minutes (224.8 user and 3.2 system, from ``times`` at its end). The spec runs took 2,036 s and the fault runs 138 s. The dc bench took about 21 minutes of that wall time, its 23 runs eight at a time, and the three tran runs, which start only after it, most of the rest. Later commits change only this page.
+The ``.ci/run`` of commit 16e683b on a fresh clone, with an empty HOME, a copy of the shared folder beside it and nothing else running on the machine, exited 0 with SIGNOFF OPEN, the three planted faults caught and 56 tests passed. ``make check`` took 2,271 s of wall time on 8 cores, and the script and its children used 235 CPU minutes (231.8 user and 3.3 system, from ``times`` at its end). The spec runs took 2,104 s and the fault runs 164 s. The dc bench takes about 21 minutes of that wall time, its 23 runs eight at a time, and the three tran runs, which start only after it, most of the rest. Later commits change only this page.
 
-An earlier run of the same tree (commit a317d19) gave every figure to the last digit printed, in 2,861 s and 277 CPU minutes, while other single-thread runs shared the machine for its first 20 minutes. The figures on this page and in the README come from that run, and the times from the run of 4fc7c41 unless a section says otherwise.
+Two earlier runs gave every figure to the last digit printed: that of commit a317d19, in 2,861 s and 277 CPU minutes while other single-thread runs shared the machine for its first 20 minutes, and that of commit 4fc7c41, in 2,178 s and 228 CPU minutes with nothing else running. Commit 16e683b only moved the line-load check of the hold and charge benches into one helper. The figures on this page and in the README come from the run of a317d19, and the CPU times from the run of 4fc7c41, unless a section says otherwise.
 
 Connected dc sweep (review cases V3, V4 and V9 to V11)
 ------------------------------------------------------
