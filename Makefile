@@ -12,7 +12,7 @@ JOBS ?= $(shell nproc)
 
 all: build table
 
-build: logic stimulus
+build: logic stimulus layout
 
 # Compile the logic for d_cosim and its benches
 logic: build/logic/dac10_ctrl_cosim.vvp build/logic/dac10_ctrl_tb.vvp build/logic/dac10_ctrl_reset_tb.vvp
@@ -30,6 +30,22 @@ stimulus: build/stimulus/tran.inc
 
 build/stimulus/tran.inc: benches/stimulus.py
 	$(PYTHON) benches/stimulus.py build/stimulus
+
+# Draw the resistor arrays
+.PHONY: layout layout-png
+
+layout: build/layout/dac10_ladder_r.gds build/layout/dac10_aux_r.gds
+
+build/layout/%.gds: layout/%.tcl layout/resistor_row.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null >$(@D)/$*.log 2>&1
+	@grep "^row:" $(@D)/$*.log
+	@test -s $@ || { echo "make: $< wrote no $@, see $(@D)/$*.log"; exit 1; }
+
+# Render the arrays for the documents, with the klayout module of $PYTHON_EXE
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py build/layout doc
 
 logic-bench: build/logic/dac10_ctrl_tb.vvp
 	vvp -n $<
@@ -59,7 +75,7 @@ table: build
 
 # Run each block's shortest bench once at the crossings that CI does not run
 crossings: build
-	signoff sim signoff/crossings/dac10_crossings.toml dc loop startup settle wake noise -j $(JOBS) --out build/signoff/crossings
+	signoff sim signoff/crossings/dac10_crossings.toml dc loop startup hold settle wake noise -j $(JOBS) --out build/signoff/crossings
 
 clean:
 	rm -rf build

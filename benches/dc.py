@@ -170,7 +170,8 @@ def sweep(folder, aux_codes, rail, sweeps):
                         f"wrdata {folder}/{name}_{first}.txt v(out) i(vref)"]
         control.append(f"echo {SWEPT_MARK}")
         following = first + RANGE + RANGE // 2
-        if following < measure.CODES:
+        last_range = following >= measure.CODES
+        if not last_range:
             control += operating_point(following)
         log = simulate(folder, f"range_{first}", core_deck(aux_codes, rail, first + RANGE // 2, solution, control))
         if SWEPT_MARK not in log:
@@ -182,7 +183,7 @@ def sweep(folder, aux_codes, rail, sweeps):
               + (", and the operating point at the next centre too" if STARTING in after else ""), flush=True)
         for name, _ in sweeps:
             tables[name].append(read_range(folder, name, first))
-        if following < measure.CODES:
+        if not last_range:
             solution = guide(log)
     print(f"dc: {stepped} of {measure.CODES * len(sweeps)} points needed gmin stepping")
     found = {}

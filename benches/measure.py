@@ -101,6 +101,21 @@ def peak_to_peak_pct(compensated, uncompensated):
     return 100.0 * float(np.ptp(compensated)) / span
 
 
+def ratio_errors_pct(currents):
+    """Error of each binary leg's current against its share of the total, in percent.
+
+    Leg j weighs 2^j, so with n legs its share is 2^j / (2^n - 1) of the total.
+    """
+    currents = np.asarray(currents, dtype=float)
+    if currents.ndim != 1 or currents.size < 2:
+        raise MeasureError(f"{currents.size} leg currents, expected two or more")
+    total = float(np.sum(currents))
+    if total <= 0 or np.any(currents <= 0):
+        raise DeadCircuit("a leg carries no current")
+    weights = 2.0 ** np.arange(currents.size)
+    return 100.0 * (currents * (2 ** currents.size - 1) / (weights * total) - 1)
+
+
 def settling_time(times, values, start, end, expected, band=LSB / 2, tolerance=FINAL_TOLERANCE):
     """Time from start until the signal enters and stays within band of its value at end.
 

@@ -27,6 +27,8 @@ CHARGE_WINDOW = 0.5e-6
 CHARGE_SETTLED = (0.7e-6, 0.95e-6)
 LINE_LOAD = 1.771 * measure.VREF / 40e3
 LINE_TOLERANCE = 0.30
+AUX_LEGS = 6
+AUX_TOTAL = 63 / 32 * measure.VREF / 40e3
 
 
 def waveform(name, columns=2):
@@ -180,8 +182,34 @@ def charge():
     print(f"peak_ma = {worst_peak * 1e3:.4f}")
 
 
+
+def ladder_network():
+    codes, values = waveform("ladder_out.txt")
+    volts = measure.by_code(codes, values[:, 0])
+    span = measure.check_span(volts)
+    print(f"span_v = {span:.6f}")
+    print(f"inl_lsb = {measure.inl_lsb(volts):.6g}")
+    print(f"dnl_lsb = {measure.dnl_lsb(volts):.6g}")
+
+
+def aux_legs():
+    legs, values = waveform("aux_legs.txt")
+    if legs.size != AUX_LEGS:
+        raise measure.MeasureError(f"{legs.size} leg currents, expected {AUX_LEGS}")
+    currents = values[:, 0]
+    total = float(np.sum(currents))
+    for leg, current in enumerate(currents):
+        print(f"i{leg}_ua = {current * 1e6:.4f}")
+    print(f"total_ua = {total * 1e6:.4f}")
+    if abs(total - AUX_TOTAL) > LINE_TOLERANCE * AUX_TOTAL:
+        raise measure.DeadCircuit(f"the legs draw {total * 1e6:.1f} uA, not within {LINE_TOLERANCE:.0%} of {AUX_TOTAL * 1e6:.1f} uA")
+    errors = measure.ratio_errors_pct(currents)
+    print(f"ratio_error_pct = {float(np.max(np.abs(errors))):.6g}")
+
+
 if __name__ == "__main__":
-    benches = {"tran": tran, "settle": settle, "wake": wake, "startup": startup, "hold": hold, "charge": charge}
+    benches = {"tran": tran, "settle": settle, "wake": wake, "startup": startup, "hold": hold, "charge": charge,
+               "ladder_network": ladder_network, "aux_legs": aux_legs}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         sys.exit(f"usage: post.py {'|'.join(benches)}")
     measure.run(benches[sys.argv[1]], sys.argv[1])

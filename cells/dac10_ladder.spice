@@ -27,7 +27,7 @@ xb6 b6 b6b pd pdb hold s6 vrefh vrefl vdda vssa dac10_switch units=64
 * termination, a copy of bit 0 held down
 xterm vssa vdda pd pdb hold sterm vrefh vrefl vdda vssa dac10_switch units=1
 
-* estimated wire load of LOUT
-cwire_lout lout vssa 80f
+* estimated wire load of LOUT outside the array, whose own wiring is extracted
+cwire_lout lout vssa 70f $ about 300 um of met2 to the buffer input
 
 .ends dac10_ladder
