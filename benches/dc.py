@@ -16,9 +16,10 @@ ROOT = Path(__file__).resolve().parents[1]
 KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 FAILURE = re.compile(r"(?im)^\s*error\b|simulation\(s\) aborted|timestep too small|interrupted due to error")
 PARENTS = ["cells/dac10_ladder.spice", "cells/dac10_auxdac.spice", "cells/dac10_array.spice", "cells/dac10_core.spice"]
-GUIDED = ("xcore.xbuffer.", "xcore.xarray.xhold.")
+GUIDED = ("xcore.xbuffer.", "xcore.xbias.", "xcore.xarray.xhold.")
 UNGUIDED = re.compile(r"#|\.x0\.|\.nr\d+$")
-REQUIRED = ["xcore.xbuffer.tail", "xcore.xbuffer.drive", "xcore.xbuffer.mirror", "xcore.xarray.xhold.hold_n", "xcore.xarray.xhold.ngate"]
+REQUIRED = ["xcore.xbuffer.tail", "xcore.xbuffer.drive", "xcore.xbuffer.mirror", "xcore.xbias.nb", "xcore.xarray.xhold.hold_n",
+            "xcore.xarray.xhold.ngate"]
 STARTING = "Starting dynamic gmin stepping"
 RANGE = 64
 GUIDE_MARK = "dc-operating-point"
@@ -96,10 +97,11 @@ def core_deck(aux_codes, rail, start, solution, control):
         "rload out 0 10k",
         "cload out 0 50p",
         "",
-        "* Start every point from the buffer and hold voltages of an operating point near its",
-        "* range. Each point is a cold solve in HSPICE compatibility, and from the junction",
-        "* guess the buffer's loop and, in some mismatch samples, the hold's nanoampere",
-        "* reference do not converge, so the point would fall into gmin stepping.",
+        "* Start every point from the buffer, bias and hold voltages of an operating point near",
+        "* its range. Each point is a cold solve in HSPICE compatibility, and from the junction",
+        "* guess the buffer's loop, the bias at 105 C and 4.5 V, and in some mismatch samples",
+        "* the hold's nanoampere reference do not converge, so the point would fall into gmin",
+        "* stepping.",
         *nodesets(solution),
         "",
         "* Converge each point to 1 ppm. The default tolerances let a point stop up to",
@@ -135,7 +137,7 @@ def simulate(folder, name, text):
 
 
 def guide(log):
-    """Buffer and hold voltages of the operating point printed after the guide mark."""
+    """Buffer, bias and hold voltages of the operating point printed after the guide mark."""
     if GUIDE_MARK not in log:
         raise measure.MeasureError("the deck printed no operating point")
     printed = dict(re.findall(r"(?m)^(\S+) = (\S+)$", log.split(GUIDE_MARK)[-1]))

@@ -64,7 +64,11 @@ XMS6 good kick vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.252 as=0.2
 * sense stack, whose top sits two PMOS and one NMOS drops above VSSA
 XMT stack pgate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 ad=0.3 as=0.3 pd=2.2 ps=2.2 $ one unit
 XMTH stack pgate boost vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 ad=0.3 as=0.3 pd=2.2 ps=2.2 $ one unit more while hold is asserted lifts the stack for hysteresis
-XMTS boost hold_n vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ switch
+XMTS boost hold_n vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ minimum switch, for the least gate coupling
+* Load boost and sinkh, because the switches' own gate edges kicked them on
+* release. The kick ran the wrong way for about 30 ns and pulled good back
+* under the threshold, which released the hold twice at sf.
+XMTC vssa boost vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=12 as=12 pd=41.2 ps=41.2 $ about 500 fF, inverted while boost sits near VDDA
 XMD1 drop1 drop1 stack stack sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.3 as=0.3 pd=2.2 ps=2.2 $ own well, so no body effect
 XMD2 drop2 drop2 drop1 drop1 sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.3 as=0.3 pd=2.2 ps=2.2 $ own well, so no body effect
 XMD3 drop2 drop2 vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.5 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ narrow, sets the thresholds near 2.6 V at fast_hot and 4.1 V at slow_cold
@@ -77,7 +81,8 @@ XMGKa good ngate vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1.2 as=1.2 pd
 XMGKb good ngate vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ unit
 XMGKc good ngate vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ unit
 XMGHa good ngate sinkh vssa sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ one unit more while hold is asserted
-XMGS sinkh hold vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ switch
+XMGS sinkh hold vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ minimum switch, for the least gate coupling
+XMGC vdda sinkh vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=12 as=12 pd=41.2 ps=41.2 $ about 500 fF, inverted while sinkh sits near VSSA
 
 * hold driver
 * good moves at nanoamperes and crosses the threshold slowly on a slow ramp, and

@@ -9,8 +9,10 @@ import numpy as np
 import pytest
 
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(BENCHES))
 import measure  # noqa: E402
+from printed import figures  # noqa: E402
 
 UNIT = measure.VREF / 40e3 / 32
 BINARY = UNIT * 2.0 ** np.arange(6)
@@ -20,15 +22,6 @@ def post(tmp_path, bench):
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     return subprocess.run([sys.executable, str(BENCHES / "post.py"), bench], env=environment,
                           capture_output=True, text=True)
-
-
-def figures(output):
-    values = {}
-    for line in output.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            values[name] = float(value)
-    return values
 
 
 def write_legs(tmp_path, currents):

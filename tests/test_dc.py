@@ -28,12 +28,13 @@ xcore.xbuffer.xmb1#dbody = 1.0e-12
 """
 
 
-def test_guide_takes_the_buffer_and_hold_nodes_after_the_mark():
+def test_guide_takes_the_buffer_bias_and_hold_nodes_after_the_mark():
     solution = dc.guide(PRINTED)
     assert solution["xcore.xbuffer.tail"] == pytest.approx(1.8056702037)
     assert solution["xcore.xarray.xhold.ngate"] == pytest.approx(0.66176392467)
+    assert solution["xcore.xbias.nb"] == pytest.approx(0.7)
     assert set(solution) == {"xcore.xarray.xhold.drive", "xcore.xarray.xhold.hold_n", "xcore.xarray.xhold.ngate",
-                             "xcore.xbuffer.drive", "xcore.xbuffer.mirror", "xcore.xbuffer.tail"}
+                             "xcore.xbias.nb", "xcore.xbuffer.drive", "xcore.xbuffer.mirror", "xcore.xbuffer.tail"}
 
 
 def test_guide_fails_without_the_mark():
@@ -41,9 +42,10 @@ def test_guide_fails_without_the_mark():
         dc.guide(PRINTED.replace(dc.GUIDE_MARK, "something else"))
 
 
-def test_guide_fails_on_a_missing_node():
+@pytest.mark.parametrize("line", ["xcore.xbuffer.mirror = 3.6148888801e+00\n", "xcore.xbias.nb = 7.0e-01\n"])
+def test_guide_fails_on_a_missing_node(line):
     with pytest.raises(measure.MeasureError):
-        dc.guide(PRINTED.replace("xcore.xbuffer.mirror = 3.6148888801e+00\n", ""))
+        dc.guide(PRINTED.replace(line, ""))
 
 
 def test_guide_fails_on_a_garbled_value():

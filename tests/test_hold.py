@@ -6,8 +6,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
+from printed import figures  # noqa: E402
 import post  # noqa: E402
 import stimulus  # noqa: E402
 
@@ -68,15 +70,6 @@ def synthetic_run(folder, run, peaks, stuck_hold=False, unloaded=False):
 def synthetic_runs(folder, peaks, **faults):
     for run in ("pd_low", "pd_high"):
         synthetic_run(folder, run, peaks, **faults)
-
-
-def figures(output):
-    found = {}
-    for line in output.splitlines():
-        if " = " in line:
-            key, value = line.split(" = ")
-            found[key] = float(value)
-    return found
 
 
 def test_hold_prints_the_worst_peak_in_both_orders(tmp_path, monkeypatch, capsys):
