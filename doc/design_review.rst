@@ -115,8 +115,8 @@ After the first circuit was complete, it was read again against the specificatio
    * - V6
      - Wires inside the arrays are invisible to capacitance-only extraction. A 72 um strap of minimum metal 1 is about 64 ohm.
      - moderate
-     - The drawn arrays will use inner wires at least 1 um wide, put the series units of the ladder in the central slots, and list the longest strap of each leg in the layout scripts.
-     - dc bench on the extracted arrays at every corner, once the arrays are drawn (open item layout_arrays).
+     - The drawn arrays use inner wires 1 um wide, put the series units of the ladder in the central slots, and list the longest strap of each leg in the layout scripts (at most 106 um, 5.6 ohm). Each array's own configuration extracts it with wire resistance.
+     - dc bench on the extracted arrays at every corner; the rows ladder_inl and aux_ratio on each array alone, extracted with wire resistance, at every corner (page of recorded runs, section Drawn arrays).
    * - V7
      - The power-down budget did not close once the logic's leakage and its clock-gate cell were counted.
      - low

@@ -58,6 +58,25 @@ Hold chatter on slow ramps
 
 The first hold bench ran every ramp in one transient and read 1.145 mA in VREFL at slow_cold, on the 1 ms rise with PD low, against the 1 mA row. At the release threshold (4.11 V) the hold toggled about 60 times within 2 us, and every toggle parked and released all legs. The detector's output good crosses the threshold of the first inverter at nanoamperes, so that inverter sat in its linear region, and the falling edge of hold coupled back through the next stage into good_n and asserted the hold again. The hysteresis that the detector feeds back through its own nanoampere branches is far too slow to stop that. The first inverter is now a Schmitt trigger, and the hold bench reads 0.43 mA at slow_cold with one clean release. The same chatter had made the startup bench's 1 ms ramp at slow_cold take 53,700 time points and 15.6 minutes of wall time in a sign-off run, of 935 s of analysis for the whole deck.
 
+Second release of the hold
+--------------------------
+
+With the arrays extracted, the hold bench at the sf crossing read 1.243 mA into VREFL on the 10 us rise with PD low. The hold released at 3.93 V, asserted again 33 ns later and released for good at 3.95 V, and the brief assertion pulled the down gates of every leg at once. The same run showed up to five releases on the 1 ms rise at ff, 105 C and 5.5 V with high passives. The cause is the hysteresis switches XMTS and XMGS. Their gate edges on release kicked boost above VDDA and sinkh below VSSA, nodes of a few femtofarads, which for about 30 ns raised the stack current and the extra pull-down on good, the opposite of the hysteresis that they switch, and good fell back under the Schmitt trigger's threshold while good_n still sat between the rails. Three attempts were made:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+   * - Weak devices (w 0.42, l 4) that latch good_n from hold_n on both sides
+     - one clean release at sf, but the latch delayed assertion on falling ramps: 1.169 mA at tt and 3.75 mA at sf
+   * - The release side of that latch alone, at l 20
+     - 1.328 mA at slow_cold (1 ms rise) and 1.187 mA at ss, -40 C, low passives (1 ms fall)
+   * - Minimum switches and a MOS capacitor on boost and on sinkh, 250 fF and then 500 fF
+     - with 500 fF every ramp at the three corners and the seven crossings releases and asserts once, except one extra release on the 10 us fall at ss, -40 C, 5.5 V; worst peak 0.652 mA
+
+The cell keeps the third. The capacitors also make the hold assert earlier on a fast fall (2.68 V at fast_hot on the 10 us fall, against 2.10 V before).
+
 Bench failures
 --------------
 
@@ -73,6 +92,8 @@ A connected dc sweep at ngspice's default reltol of 1e-3 read 0.89 LSB of INL at
 
 The startup bench's PD-release run first began at full VDDA, whose operating point with the hold in place took 7.5 minutes. The run now ramps VDDA from 0 V in 1 us and releases PD at 10 us.
 
+The auxiliary array's bench first wrote its six leg currents, a vector built with ``let`` after ``op``, with ``wrdata``. That wrote one row against the operating point's scale, and the post script refused it. The deck now gives the vector a scale of its own with ``setscale`` first.
+
 Connected dc sweep
 ------------------
 
@@ -80,4 +101,6 @@ Under the sign-off setup every point of a .dc sweep is a cold solve, and the buf
 
 The first connected bench set nodesets on six buffer nodes from an operating point of the buffer alone at full scale, and on the hold's outputs hold_n and good. At tt that gave about 58 Newton iterations and 0.2 s a code. In the mismatch samples it did not hold: in a sign-off run none of five samples had finished its first range of 128 codes after 284 s, because every point fell into gmin stepping (about 2,300 Newton iterations a point in sample 1). Sample 9 also needed the hold's inner nodes set, because its nanoampere reference does not converge from the junction guess. Raising gmin to 1e-10 S, which had cured the hold in the arrays-only sweep of the split bench, sent every point of the connected core at tt into gmin stepping (70,363 iterations for 32 codes, against 1,856). Nodesets on every buffer and hold node of an operating point at code 512 converged codes 0 to 7 and 384 to 391 in all eight samples tried, but not codes 1016 to 1023, where the input pair's tail sits about 0.9 V higher.
 
-The bench then swept in ranges of 128 codes, every point of a range started from nodesets on every buffer and hold node of an operating point at the range's centre, which the run of the range before computed from its own nodesets. In the 20 mismatch samples of a sign-off run at tt the sweeps converged at about 37 Newton iterations a point, but the operating point at the next centre, 128 codes from its nodesets, fell into gmin stepping in up to 4 ranges of a sample. A split run of one such range at slow_cold in 16 sweeps of 16 codes had no point in gmin stepping. The ranges are now 64 codes wide, and in the CI run of this landing no such operating point and at most 3 points of a run needed gmin stepping. More nodesets cost time at every iteration of the initial phase, KLU sent the operating points into gmin and source stepping, and device bypass was slower.
+The bench then swept in ranges of 128 codes, every point of a range started from nodesets on every buffer and hold node of an operating point at the range's centre, which the run of the range before computed from its own nodesets. In the 20 mismatch samples of a sign-off run at tt the sweeps converged at about 37 Newton iterations a point, but the operating point at the next centre, 128 codes from its nodesets, fell into gmin stepping in up to 4 ranges of a sample. A split run of one such range at slow_cold in 16 sweeps of 16 codes had no point in gmin stepping. The ranges are now 64 codes wide, and in the CI run of a317d19 no such operating point and at most 3 points of a run needed gmin stepping. More nodesets cost time at every iteration of the initial phase, KLU sent the operating points into gmin and source stepping, and device bypass was slower.
+
+At the crossings ss, 105 C, 4.5 V and ff, 105 C, 4.5 V every point of a range fell into gmin stepping, the code at the range's centre too, and the two sweeps were stopped after three ranges. Nodesets on the bias's eight nodes, from the same operating point, removed the gmin stepping there (a probe of eight codes at ss, 105 C, 4.5 V: 3.3 s against 29 s), so the bench now sets the buffer, bias and hold nodes.

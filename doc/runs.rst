@@ -1,7 +1,7 @@
 Recorded runs
 =============
 
-These runs were made once, outside CI unless the section says otherwise, with the command given under each heading, at the typical corner (tt, 5.0 V, 27 C) unless the heading names another. Every run is on the schematic netlists, since the resistor arrays are not drawn yet. The present circuit is the first circuit with dac10_hold and the slower gate drivers of the leg switches, and each section says which of the two it ran. Where a later change moves a figure, the run is made again and this page is updated.
+These runs were made once, outside CI unless the section says otherwise, with the command given under each heading, at the typical corner (tt, 5.0 V, 27 C) unless the heading names another. The present circuit is the first circuit with dac10_hold, the slower gate drivers of the leg switches and the drawn resistor arrays, which every bench simulates as extracted from their layouts. Runs made before the arrays were drawn are on the schematic netlists, and each section says which circuit it ran. Where a later change moves a figure, the run is made again and this page is updated.
 
 CI run of this landing
 ----------------------
@@ -9,6 +9,72 @@ CI run of this landing
 The ``.ci/run`` of commit 16e683b on a fresh clone, with an empty HOME, a copy of the shared folder beside it and nothing else running on the machine, exited 0 with SIGNOFF OPEN, the three planted faults caught and 56 tests passed. ``make check`` took 2,271 s of wall time on 8 cores, and the script and its children used 235 CPU minutes (231.8 user and 3.3 system, from ``times`` at its end). The spec runs took 2,104 s and the fault runs 164 s. The dc bench takes about 21 minutes of that wall time, its 23 runs eight at a time, and the three tran runs, which start only after it, most of the rest. Later commits change only this page.
 
 Two earlier runs gave every figure to the last digit printed: that of commit a317d19, in 2,861 s and 277 CPU minutes while other single-thread runs shared the machine for its first 20 minutes, and that of commit 4fc7c41, in 2,178 s and 228 CPU minutes with nothing else running. Commit 16e683b only moved the line-load check of the hold and charge benches into one helper. The figures on this page and in the README come from the run of a317d19, and the CPU times from the run of 4fc7c41, unless a section says otherwise.
+
+Drawn arrays (review case V6)
+-----------------------------
+
+``make layout`` draws dac10_ladder_r and dac10_aux_r with the Magic scripts in ``layout/``, from the kit's res_high_po_1p41 generator, and writes their GDS into the build. Each unit is its own device at a pitch of 2 um, and each row has two dummies at each end with both ends on VSSA and a substrate tap strip along both sides, tied to VSSA in metal 1. The two units of every 2R leg of the ladder sit mirror-symmetric about the row's centre, and the seven series units take the central slots. The legs of the auxiliary array are interleaved so that every leg is mirrored about the centre slot, which holds the single unit of leg 5. Inner wires are 1 um wide on metal 1, 2 and 3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Array
+     - Units and dummies
+     - Size (um)
+     - Area (um2)
+     - Plan (um2)
+     - Longest strap
+   * - dac10_ladder_r
+     - 37 and 4
+     - 87.0 by 217.1
+     - 18,884
+     - 15,000
+     - 106 um, 5.6 ohm (binary leg 1)
+   * - dac10_aux_r
+     - 63 and 4
+     - 139.0 by 201.1
+     - 27,947
+     - 25,000
+     - 83 um, 4.2 ohm (leg 4)
+
+.. image:: dac10_ladder_r.png
+   :width: 30%
+
+.. image:: dac10_aux_r.png
+   :width: 45%
+
+``layout/render.py`` draws both images from the built GDS (``make layout-png``).
+
+Every locked row now simulates both arrays as Magic extracts them, with their capacitance (263 fF of wiring on the ladder and 255 fF on the auxiliary array), and keeps one instance for each unit, so every unit keeps its own mismatch draw. The estimated 80 fF on LOUT became 70 fF for the wire from the array to the buffer, since the array's own share is now extracted. The ladder-only rails stay in dac10_array as the kit's metal 3 resistors. A capacitance-only extraction cannot see the straps' resistance, so each array also has a configuration of its own (``signoff run signoff/dac10_ladder_r.toml`` and ``signoff/dac10_aux_r.toml``) that extracts the array with its wire resistance and judges it alone: DRC in KLayout's and Magic's decks, LVS, the extraction and the rows below. The ladder bench drives each switch node to 2.5 V or 0 V through the on-resistance of its switch (54 ohm for bit 6, scaled with the switch's units) over all 1024 codes, and the auxiliary bench puts 2.5 V across every leg.
+
+ARRAY_FIGURES
+
+The planted fault ladder_strap_on_neighbour draws the node strap of binary leg 3 to n2, the series node beside it, and fails LVS in the ladder's configuration.
+
+Extracted arrays against the schematic
+--------------------------------------
+
+Before the extracted arrays were adopted, the dc and tran benches were run at slow_cold, the slowest corner, on the extracted arrays and on the schematic, four runs at once with nothing else running (``signoff sim signoff/dac10.toml dc --corner slow_cold --samples 0 -j 1``, with ``--schematic`` for the schematic, and the same for tran):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Schematic, CPU s
+     - Extracted arrays, CPU s
+     - Figures
+   * - dc
+     - 766
+     - 816
+     - identical: INL 0.0409 LSB, DNL 0.0313 LSB, uncompensated INL 0.8057 LSB, iref_pp 2.325 %
+   * - tran
+     - 1,002
+     - 1,042
+     - identical: error 0.0349 LSB
+
+At DC the extracted capacitance changes nothing, and in the transient bench the settled error of 100 codes is the same to the digit printed. The extracted arrays cost 4 to 7 % more. Both took longer here than in the CI run of 4fc7c41, eight runs at once (703 s and 779 s at slow_cold on the schematic), for a cause that was not found. The CI run of this landing gives the times under CI's load.
+
+After the hold's fix and with the bias nodes added to the dc sweep's nodesets (see the design failure notes), the dc bench took 795 s at slow_cold, 663 s at tt and 367 and 368 s in mismatch samples 1 and 2 at tt, three or four runs at once, with the same figures and no point in gmin stepping.
 
 Connected dc sweep (review cases V3, V4 and V9 to V11)
 ------------------------------------------------------
@@ -45,7 +111,7 @@ Reset now loads the auxiliary code of code 0, 57, so the reference lines carry t
 Reference-line charge (review case V1)
 --------------------------------------
 
-The charge bench runs the whole macro with its logic in the loop through full-scale steps, major carries and PD release at code 512, and integrates the current of each 50 ohm line over 0.5 us after each event against the line's settled level. Before the fix, the first circuit with the charge bench added to it (``signoff sim signoff/dac10.toml charge --corner CORNER --samples 0``, run by an earlier attempt at this work on the first circuit's cells). After the fix, the present circuit, in the CI run of this landing.
+The charge bench runs the whole macro with its logic in the loop through full-scale steps, major carries and PD release at code 512, and integrates the current of each 50 ohm line over 0.5 us after each event against the line's settled level. Before the fix, the first circuit with the charge bench added to it (``signoff sim signoff/dac10.toml charge --corner CORNER --samples 0``, run by an earlier attempt at this work on the first circuit's cells). After the fix, the circuit with the hold and the slower gate drivers on the schematic arrays, in the CI run of a317d19.
 
 .. list-table::
    :header-rows: 1
@@ -101,7 +167,7 @@ Supply ramps and the hold (review cases R7, V5 and V16)
 
 Without the hold, the first circuit's startup bench read a peak VREFH current of 2.792 mA at tt and 4.030 mA at fast_hot on the rising 10 us and 1 ms ramps, with the shared reference present (``signoff sim signoff/dac10.toml startup --corner tt,fast_hot --samples 0`` in a work tree of commit aa8a9b4). While VDDA is below about 1.6 V the up-switch PMOS cannot be turned off, and the down NMOS devices turn on as VDDA rises, so both conduct together.
 
-The hold bench ramps VDDA up over 1 ms, down over 10 us, up over 10 us and down over 1 ms, each followed by 30 us at its final level, once with PD low and once with PD high, at code 512 with the clock held still. It prints the peak current of each line over each ramp and its rest. From the CI run of this landing:
+The hold bench ramps VDDA up over 1 ms, down over 10 us, up over 10 us and down over 1 ms, each followed by 30 us at its final level, once with PD low and once with PD high, at code 512 with the clock held still. It prints the peak current of each line over each ramp and its rest. From the CI run of a317d19, on the schematic arrays:
 
 .. list-table::
    :header-rows: 1
@@ -153,15 +219,89 @@ The hold releases at least 0.39 V below the 4.5 V floor of VDDA on a slow rise a
 
 The hold alone draws 157 nA at fast_hot, read as the mean VDDA current of a transient from 40 to 60 us after a 10 us rise, in a deck of the cell alone that the project does not keep.
 
+With the arrays extracted, the crossings run showed the hold releasing twice or more on rising ramps, and 1.243 mA at sf (see the design failure note on the second release of the hold). After the fix, ``signoff sim signoff/dac10.toml hold --samples 0`` and ``signoff sim signoff/crossings/dac10_crossings.toml hold`` gave, on the extracted arrays:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst ramp peak, either line (mA)
+     - Release on a 1 ms rise (V)
+     - Assertion on a 1 ms fall (V)
+     - Release on a 10 us rise (V)
+     - Assertion on a 10 us fall (V)
+   * - tt
+     - 0.351
+     - 3.48
+     - 3.35
+     - 3.74
+     - 3.26
+   * - slow_cold
+     - 0.513
+     - 4.11
+     - 4.00
+     - 4.34
+     - 3.92
+   * - fast_hot
+     - 0.176
+     - 2.79
+     - 2.64
+     - 2.88
+     - 2.68
+   * - ss_hot
+     - 0.138
+     - 3.13
+     - 2.98
+     - 3.27
+     - 2.92
+   * - ff_low_supply
+     - 0.245
+     - 2.79
+     - 2.63
+     - 2.89
+     - 2.70
+   * - sf
+     - 0.224
+     - 3.66
+     - 3.53
+     - 3.77
+     - 3.44
+   * - fs
+     - 0.494
+     - 3.31
+     - 3.18
+     - 3.57
+     - 3.16
+   * - shifter_stress
+     - 0.652
+     - 4.12
+     - 4.01
+     - 4.42
+     - 3.92
+   * - ss_cold_low_passives
+     - 0.412
+     - 4.17
+     - 4.05
+     - 4.39
+     - 3.97
+   * - ff_hot_high_passives
+     - 0.272
+     - 2.71
+     - 2.57
+     - 2.82
+     - 2.65
+
+The thresholds are read with PD low from the hold output that the runs saved. Above 1.5 V of VDDA every rise now releases the hold once and every fall asserts it once, except the 10 us fall at shifter_stress, where the hold releases again at 3.91 V, 25 ns after asserting, and asserts for good 115 ns later at 3.84 V. The latest release is 4.42 V on a 10 us rise at shifter_stress, under the 4.5 V floor, and a 10 us fall at fast_hot asserts at 2.68 V, above the 2.2 V that the plan asks for.
+
 Bias start-up (review cases R4 and V16)
 ---------------------------------------
 
-The startup bench releases PD at 10 us after a 1 us rise of VDDA, and ramps VDDA up over 10 us and over 1 ms with PD low. In the CI run of this landing the bias reached and stayed within 5% of its final value 0.176 us after PD release at tt, 0.215 us at slow_cold and 0.168 us at fast_hot (final values 9.86, 8.78 and 11.48 uA), and it was already in band when VDDA rose through 4.5 V on every ramp. With the hold's Schmitt trigger the bench takes 18 to 23 s of analysis a corner in the CI run of 4fc7c41. The planted fault startup_disabled leaves the bias at 0 uA at every corner, so the bench prints no figure.
+The startup bench releases PD at 10 us after a 1 us rise of VDDA, and ramps VDDA up over 10 us and over 1 ms with PD low. In the CI run of a317d19, on the schematic arrays, the bias reached and stayed within 5% of its final value 0.176 us after PD release at tt, 0.215 us at slow_cold and 0.168 us at fast_hot (final values 9.86, 8.78 and 11.48 uA), and it was already in band when VDDA rose through 4.5 V on every ramp. With the hold's Schmitt trigger the bench takes 18 to 23 s of analysis a corner in the CI run of 4fc7c41. The planted fault startup_disabled leaves the bias at 0 uA at every corner, so the bench prints no figure.
 
 Code 0 (review case V8)
 -----------------------
 
-The dc bench prints the output at code 0. In the CI run of this landing it read 5.61 mV at tt, 5.12 mV at slow_cold and 6.27 mV at fast_hot. That is the VREFL pin, which the constant load of 99 to 123 uA lifts through the 50 ohm line, followed by the buffer. At code 0 the driver sources the output sink's current of about 190 uA, far above the 5 uA below which the clamp acts, so the clamp is off.
+The dc bench prints the output at code 0. In the CI run of a317d19, on the schematic arrays, it read 5.61 mV at tt, 5.12 mV at slow_cold and 6.27 mV at fast_hot. That is the VREFL pin, which the constant load of 99 to 123 uA lifts through the 50 ohm line, followed by the buffer. At code 0 the driver sources the output sink's current of about 190 uA, far above the 5 uA below which the clamp acts, so the clamp is off.
 
 Ladder-only rails (review case R1)
 ----------------------------------
@@ -231,7 +371,7 @@ Each fault patch was applied to a copy of the first circuit, which was then buil
      - 41.6
      - no figure
 
-With the start-up disabled, settle, tran and noise still pass, because each of them begins from a DC operating point, and ngspice finds the running state of the beta multiplier there. The fault is caught where the bias must start by itself: on PD release and on the supply ramps (startup), and after power-down (wake). With the PD shifter stuck high every bench that needs the macro alive prints no figure. In CI the fault pd_shifter_stuck now reruns the loop bench, which costs about 15 s of analysis a corner against about 200 s for the wake bench, and in the CI run of this landing its loop bench printed no phase margin at any corner.
+With the start-up disabled, settle, tran and noise still pass, because each of them begins from a DC operating point, and ngspice finds the running state of the beta multiplier there. The fault is caught where the bias must start by itself: on PD release and on the supply ramps (startup), and after power-down (wake). With the PD shifter stuck high every bench that needs the macro alive prints no figure. In CI the fault pd_shifter_stuck now reruns the loop bench, which costs about 15 s of analysis a corner against about 200 s for the wake bench, and in the CI run of a317d19 its loop bench printed no phase margin at any corner.
 
 Buffer loop and step directions (review case R2)
 ------------------------------------------------
@@ -258,12 +398,12 @@ From the first circuit (``signoff sim signoff/dac10.toml loop --corner tt --samp
      - 4.51
      - 65.6
 
-The buffer has not changed since, and the loop bench's arrays set only its input level. In the CI run of this landing the present circuit settled to 0.5 LSB in 0.632 us from code 16 to 1008 and 0.844 us back at tt, 0.637 and 0.556 us at slow_cold, and 0.763 and 0.751 us at fast_hot. The full-scale steps took 0.648 and 0.991 us at tt, 0.653 and 0.549 us at slow_cold, and 0.780 and 0.950 us at fast_hot. In the first circuit the steps at tt took 0.600 and 0.784 us, and 0.614 and 0.932 us, so the slower gate drivers cost about 0.06 us.
+The buffer has not changed since, and the loop bench's arrays set only its input level. In the CI run of a317d19, on the schematic arrays, the present circuit settled to 0.5 LSB in 0.632 us from code 16 to 1008 and 0.844 us back at tt, 0.637 and 0.556 us at slow_cold, and 0.763 and 0.751 us at fast_hot. The full-scale steps took 0.648 and 0.991 us at tt, 0.653 and 0.549 us at slow_cold, and 0.780 and 0.950 us at fast_hot. In the first circuit the steps at tt took 0.600 and 0.784 us, and 0.614 and 0.932 us, so the slower gate drivers cost about 0.06 us.
 
 DNL at the major carries (review case R6)
 -----------------------------------------
 
-From the dc bench at tt in the CI run of this landing, with matched resistors: +0.0134 LSB into code 128, +0.0081 LSB into code 256 and -0.0005 LSB into code 512.
+From the dc bench at tt in the CI run of a317d19, on the schematic arrays with matched resistors: +0.0134 LSB into code 128, +0.0081 LSB into code 256 and -0.0005 LSB into code 512.
 
 CPU time of the benches (review case R8)
 ----------------------------------------
@@ -273,7 +413,7 @@ In the CI run of 4fc7c41 each transient bench ran in one ngspice thread among ei
 Noise against a hand estimate
 -----------------------------
 
-The kit can give a fully-on nfet_g5v0d10v5 negative thermal noise, and the down switches sit in the ladder's signal path, so the noise bench was checked by hand at tt. The ladder is a 10 kohm source, which gives 12.9 nV/rtHz at 27 C. The buffer's own input noise at 10 kHz is 39.5 nV/rtHz, from the development bench of the buffer, which the project does not keep. Together they give 41.5 nV/rtHz, and the noise bench reads 41.57 nV/rtHz in the CI run of this landing.
+The kit can give a fully-on nfet_g5v0d10v5 negative thermal noise, and the down switches sit in the ladder's signal path, so the noise bench was checked by hand at tt. The ladder is a 10 kohm source, which gives 12.9 nV/rtHz at 27 C. The buffer's own input noise at 10 kHz is 39.5 nV/rtHz, from the development bench of the buffer, which the project does not keep. Together they give 41.5 nV/rtHz, and the noise bench reads 41.57 nV/rtHz in the CI run of a317d19, on the schematic arrays.
 
 Crossings
 ---------

@@ -53,6 +53,17 @@ Every figure below comes from the schematic netlists (the arrays are not drawn y
 
 Without compensation the same dc runs give 0.88 LSB of INL at tt, so the auxiliary DAC removes about 95% of the INL that the 50 ohm lines cause. The dc bench sweeps the connected core, with every block as transistors and nothing ideal between them. The power row waits for the synthesized logic at transistor level. With the logic core in d_cosim, the same run's supply bench reads 2.27 mW at tt and 0.81 uA in power-down at fast_hot, 1.5 us after PD rises, figures that leave out the logic's own supply current. The peak line current of an update misses its stretch row at fast_hot, and stands on the list of open items. The runs that the design reviews asked for, and the crossings that CI does not run, are recorded in `doc/runs.rst`.
 
+## Drawn arrays
+
+dac10_ladder_r and dac10_aux_r are drawn by the Magic scripts in `layout/` from the kit's res_high_po_1p41 generator, one device a unit at a pitch of 2 um, with two dummies at each end of the row and a substrate tap strip along both sides, all on VSSA. The two units of every 2R leg of the ladder sit mirror-symmetric about the row's centre, with the seven series units in the central slots, and the legs of the auxiliary array are interleaved about its centre. Inner wires are 1 um wide, and the longest strap is 106 um (5.6 ohm). Every locked row simulates both arrays as extracted with their wiring capacitance. Each array also has a configuration of its own that checks DRC and LVS and judges the array alone, extracted with its wire resistance.
+
+| array | units and dummies | size (um) | area (um2) |
+| --- | --- | --- | --- |
+| dac10_ladder_r | 37 and 4 | 87.0 by 217.1 | 18,884 |
+| dac10_aux_r | 63 and 4 | 139.0 by 201.1 | 27,947 |
+
+<img src="doc/dac10_ladder_r.png" width="180" alt="dac10_ladder_r layout"> <img src="doc/dac10_aux_r.png" width="280" alt="dac10_aux_r layout">
+
 ## Pins
 
 | pin | direction | level | function |
@@ -69,12 +80,14 @@ After RST_N the code is 0 and the auxiliary code is 57, so the reference lines c
 
 ## Using the project
 
-You need the sign-off command `signoff`, ngspice with its XSPICE code models and Icarus Verilog's ivlng library for d_cosim, Icarus Verilog, the sky130A kit under `$PDK_ROOT`, and Python 3 with numpy and pytest. `signoff` is the project's sign-off. It prints its verdict on its last line, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list of open items in `signoff/pending`.
+You need the sign-off command `signoff`, ngspice with its XSPICE code models and Icarus Verilog's ivlng library for d_cosim, Icarus Verilog, Magic, the sky130A kit under `$PDK_ROOT`, and Python 3 with numpy and pytest. The layout images need the klayout module of `$PYTHON_EXE`. `signoff` is the project's sign-off. It prints its verdict on its last line, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list of open items in `signoff/pending`.
 
 | command | what it does |
 | --- | --- |
-| `make` | builds the logic and the bench stimulus, runs every bench once at the typical corner, and prints the table of figures and the open rows by name. It fails only where a row that is neither open nor a stretch row misses, or a bench cannot run. |
+| `make` | builds the logic, the bench stimulus and the layouts of both arrays, runs every bench once at the typical corner, and prints the table of figures and the open rows by name. It fails only where a row that is neither open nor a stretch row misses, or a bench cannot run. |
 | `make check` | builds everything, runs the tests of the measurement code, then `signoff run` whole on each configuration in `signoff/` |
+| `make layout` | draws both resistor arrays with Magic into `build/layout/CELL.gds`, and prints the length and resistance of every strap |
+| `make layout-png` | draws the images of both arrays in `doc/` from the built GDS |
 | `make crossings` | runs each block's shortest bench once at the crossings that CI does not run |
 
 CI runs `.ci/run`, which installs what it needs and calls `make check`.
@@ -84,13 +97,14 @@ CI runs `.ci/run`, which installs what it needs and calls `make check`.
 | folder | contents |
 | --- | --- |
 | `cells/` | one SPICE subcircuit a file: the leaf cells dac10_ladder_r, dac10_aux_r, dac10_switch, dac10_ls, dac10_hold, dac10_buffer and dac10_bias, and the parents dac10_ladder, dac10_auxdac, dac10_array, dac10_core and dac10 |
+| `layout/` | the Magic scripts that draw dac10_ladder_r and dac10_aux_r, and the script that draws their images |
 | `rtl/` | dac10_ctrl, the compensation logic |
 | `tb/` | the logic's self-checking bench, its reset test, its truth table and the d_cosim wrapper |
 | `benches/` | the ngspice decks and command benches, named as the figures of the specification name them, and the measurement code |
-| `signoff/` | the configuration, the locked limits, the list of open items and the configuration of the crossings |
+| `signoff/` | the configuration of the macro, one for each drawn array, the locked limits, the list of open items and the configuration of the crossings |
 | `tests/` | tests of the measurement code, and the planted faults |
-| `doc/` | the design review, notes on design failures, and recorded runs |
+| `doc/` | the design review, notes on design failures, recorded runs and the layout images |
 
 ## Open items
 
-Every row of the specification that is not met yet, and every part that is not built yet, stands in `signoff/pending` with its reason, and CI prints that list. The resistor arrays are not drawn yet, so every figure above comes from the schematic.
+Every row of the specification that is not met yet, and every part that is not built yet, stands in `signoff/pending` with its reason, and CI prints that list.
