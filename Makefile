@@ -1,6 +1,7 @@
 # dac10 build and checks
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -l $(KIT_VERILOG)/primitives.v -l $(KIT_VERILOG)/sky130_fd_sc_hd.v
@@ -34,7 +35,7 @@ build/stimulus/tran.inc: benches/stimulus.py
 # Draw the resistor arrays
 .PHONY: layout layout-png
 
-layout: build/layout/dac10_ladder_r.gds build/layout/dac10_aux_r.gds
+layout: build/layout/dac10_ladder_r.gds build/layout/dac10_aux_r.gds build/layout/dac10_ladder_r.png build/layout/dac10_aux_r.png
 
 build/layout/%.gds: layout/%.tcl layout/resistor_row.tcl
 	@mkdir -p $(@D)
@@ -43,9 +44,12 @@ build/layout/%.gds: layout/%.tcl layout/resistor_row.tcl
 	@grep "^row:" $(@D)/$*.log
 	@test -s $@ || { echo "make: $< wrote no $@, see $(@D)/$*.log"; exit 1; }
 
-# Render the arrays for the documents, with the klayout module of $PYTHON_EXE
+# Render each array with the klayout module of $PYTHON_EXE, and copy the images into the documents
+build/layout/%.png: build/layout/%.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $@
+
 layout-png: layout
-	$(PYTHON_EXE) layout/render.py build/layout doc
+	cp build/layout/dac10_ladder_r.png build/layout/dac10_aux_r.png doc/
 
 logic-bench: build/logic/dac10_ctrl_tb.vvp
 	vvp -n $<

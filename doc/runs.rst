@@ -6,9 +6,11 @@ These runs were made once, outside CI unless the section says otherwise, with th
 CI run of this landing
 ----------------------
 
-The ``.ci/run`` of commit 16e683b on a fresh clone, with an empty HOME, a copy of the shared folder beside it and nothing else running on the machine, exited 0 with SIGNOFF OPEN, the three planted faults caught and 56 tests passed. ``make check`` took 2,271 s of wall time on 8 cores, and the script and its children used 235 CPU minutes (231.8 user and 3.3 system, from ``times`` at its end). The spec runs took 2,104 s and the fault runs 164 s. The dc bench takes about 21 minutes of that wall time, its 23 runs eight at a time, and the three tran runs, which start only after it, most of the rest. Later commits change only this page.
+The ``.ci/run`` of commit 14e179b on a fresh clone, with an empty HOME, a copy of the shared folder beside it and nothing else running on the machine, exited 0. It ended SIGNOFF OPEN on dac10, with the three planted circuit and logic faults caught, and SIGNOFF PASS on dac10_ladder_r, with the layout fault caught, and on dac10_aux_r. 71 tests passed. ``make check`` took 2,202 s of wall time on 8 cores (``nproc``), and the script and its children used 234 CPU minutes (230.7 user and 3.1 system, from ``times`` at its end). The spec runs of dac10 took 2,044 s and its fault runs 136 s, and both array configurations took 20 s together. The dc bench's 23 runs, eight at a time, were done after about 28 minutes of the run, and the three tran runs, which start only after them, took most of the rest. Later commits change only the documents and the open items without a colon in ``signoff/pending``, which no check reads.
 
-Two earlier runs gave every figure to the last digit printed: that of commit a317d19, in 2,861 s and 277 CPU minutes while other single-thread runs shared the machine for its first 20 minutes, and that of commit 4fc7c41, in 2,178 s and 228 CPU minutes with nothing else running. Commit 16e683b only moved the line-load check of the hold and charge benches into one helper. The figures on this page and in the README come from the run of a317d19, and the CPU times from the run of 4fc7c41, unless a section says otherwise.
+CPU time a run in this CI run: dc 622, 743 and 643 s at tt, slow_cold and fast_hot, and 337 to 418 s a mismatch sample. Analysis time a corner (tt, slow_cold, fast_hot): tran 620, 779 and 588 s, settle 102, 138 and 96 s, wake 130, 171 and 119 s, charge 138, 190 and 135 s, hold 29, 33 and 27 s, startup 20, 23 and 16 s, loop 12, 10 and 8 s, noise 12, 16 and 4 s, and supply 32 s at tt and 27 s at fast_hot. The ladder array's bench takes 2.5 s a run and the auxiliary array's 0.01 s.
+
+The CI run of the previous landing, of commit 16e683b on the schematic arrays, took 2,271 s and 235 CPU minutes. Two earlier runs of that landing gave every figure to the last digit printed: that of commit a317d19, in 2,861 s, and that of commit 4fc7c41, in 2,178 s. Sections below that name one of those runs record the circuit before its arrays were drawn.
 
 Drawn arrays (review case V6)
 -----------------------------
@@ -43,11 +45,45 @@ Drawn arrays (review case V6)
 .. image:: dac10_aux_r.png
    :width: 45%
 
-``layout/render.py`` draws both images from the built GDS (``make layout-png``).
+``make layout`` renders both images from the built GDS with ``layout/render.py``, and ``make layout-png`` copies them here.
 
 Every locked row now simulates both arrays as Magic extracts them, with their capacitance (263 fF of wiring on the ladder and 255 fF on the auxiliary array), and keeps one instance for each unit, so every unit keeps its own mismatch draw. The estimated 80 fF on LOUT became 70 fF for the wire from the array to the buffer, since the array's own share is now extracted. The ladder-only rails stay in dac10_array as the kit's metal 3 resistors. A capacitance-only extraction cannot see the straps' resistance, so each array also has a configuration of its own (``signoff run signoff/dac10_ladder_r.toml`` and ``signoff/dac10_aux_r.toml``) that extracts the array with its wire resistance and judges it alone: DRC in KLayout's and Magic's decks, LVS, the extraction and the rows below. The ladder bench drives each switch node to 2.5 V or 0 V through the on-resistance of its switch (54 ohm for bit 6, scaled with the switch's units) over all 1024 codes, and the auxiliary bench puts 2.5 V across every leg.
 
-ARRAY_FIGURES
+.. list-table::
+   :header-rows: 1
+
+   * - Row (own)
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - ladder_inl, matched units (LSB)
+     - 0.1
+     - 0.0102
+     - 0.0093
+     - 0.0113
+   * - ladder_dnl_mismatch, worst of 20 samples at tt (LSB)
+     - 0.75
+     - 0.393
+     -
+     -
+   * - ladder_inl_mismatch, worst of 20 samples at tt (LSB)
+     - 1
+     - 0.467
+     -
+     -
+   * - aux_ratio, matched units (%)
+     - 0.2
+     - 0.0144
+     - 0.0131
+     - 0.0160
+   * - aux_ratio_mismatch, worst of 20 samples at tt (%)
+     - 1
+     - 0.158
+     -
+     -
+
+These figures come from the CI run of this landing. With matched units the ladder's INL and the auxiliary array's ratio error are set by the straps' resistance, which is the case of review V6: the same configurations with capacitance-only extraction read 2e-8 LSB and 3e-9 % (``signoff run`` of both, while the configurations were written). Under mismatch the array alone reads about what the whole macro reads (DNL 0.43 LSB and INL 0.44 LSB), so the units set the macro's mismatch figures. With every leg up the auxiliary array draws 122.9 uA at tt, 112.0 uA at slow_cold and 136.7 uA at fast_hot.
 
 The planted fault ladder_strap_on_neighbour draws the node strap of binary leg 3 to n2, the series node beside it, and fails LVS in the ladder's configuration.
 
@@ -296,7 +332,7 @@ The thresholds are read with PD low from the hold output that the runs saved. Ab
 Bias start-up (review cases R4 and V16)
 ---------------------------------------
 
-The startup bench releases PD at 10 us after a 1 us rise of VDDA, and ramps VDDA up over 10 us and over 1 ms with PD low. In the CI run of a317d19, on the schematic arrays, the bias reached and stayed within 5% of its final value 0.176 us after PD release at tt, 0.215 us at slow_cold and 0.168 us at fast_hot (final values 9.86, 8.78 and 11.48 uA), and it was already in band when VDDA rose through 4.5 V on every ramp. With the hold's Schmitt trigger the bench takes 18 to 23 s of analysis a corner in the CI run of 4fc7c41. The planted fault startup_disabled leaves the bias at 0 uA at every corner, so the bench prints no figure.
+The startup bench releases PD at 10 us after a 1 us rise of VDDA, and ramps VDDA up over 10 us and over 1 ms with PD low. In the CI run of a317d19, on the schematic arrays, the bias reached and stayed within 5% of its final value 0.176 us after PD release at tt, 0.215 us at slow_cold and 0.168 us at fast_hot (final values 9.86, 8.78 and 11.48 uA), and it was already in band when VDDA rose through 4.5 V on every ramp. With the extracted arrays and the hold's fix, the CI run of this landing reads 0.167, 0.215 and 0.172 us, again in band on every ramp. The bench takes 16 to 23 s of analysis a corner. The planted fault startup_disabled leaves the bias at 0 uA at every corner, so the bench prints no figure.
 
 Code 0 (review case V8)
 -----------------------
@@ -418,7 +454,7 @@ The kit can give a fully-on nfet_g5v0d10v5 negative thermal noise, and the down 
 Crossings
 ---------
 
-Each block's shortest bench was run once on the first circuit at the crossings that CI does not run, with ``make crossings`` (the configuration in ``signoff/crossings``). Every crossing corner holds the low VCCD of 1.62 V except sf, fs (1.8 V) and ff_hot_high_passives (1.95 V).
+Each block's shortest bench (dc, loop, startup, hold, settle, wake and noise) was run once at the crossings that CI does not run, with ``make crossings`` (the configuration in ``signoff/crossings``), on the present circuit at commit 4417218: the arrays extracted, every other block on its schematic. The 49 runs took 20 minutes of wall time and 145 CPU minutes, eight at once. Every crossing corner holds the low VCCD of 1.62 V except sf, fs (1.8 V) and ff_hot_high_passives (1.95 V).
 
 .. list-table::
    :header-rows: 1
@@ -446,108 +482,79 @@ Each block's shortest bench was run once on the first circuit at the crossings t
      - Worst
      - Where
      - Range over the seven crossings
+     - ss_cold_low_passives
+     - ff_hot_high_passives
    * - inl (LSB)
      - 0.4
      - 0.055
      - ss_hot
      - 0.037 to 0.055
+     - 0.041
+     - 0.051
    * - iref_pp (%)
      - 12
      - 2.62
      - ff_low_supply
      - 2.23 to 2.62
+     - 2.51
+     - 2.31
    * - settling (us)
      - 2
-     - 1.11
+     - 1.15
      - ff_hot_high_passives
-     - 0.71 to 1.11
+     - 0.73 to 1.15
+     - 0.73
+     - 1.15
    * - settling_full_scale (us)
      - 2
-     - 1.21
+     - 1.27
      - ff_hot_high_passives
-     - 0.75 to 1.21
+     - 0.81 to 1.27
+     - 0.81
+     - 1.27
    * - wake (us)
      - 5
      - 1.73
      - ss_hot
-     - 1.17 to 1.73
+     - 1.16 to 1.73
+     - 1.16
+     - 1.71
    * - wake_low_code (us)
      - 5
-     - 2.57
+     - 2.56
      - ss_hot
-     - 1.51 to 2.57
+     - 1.50 to 2.56
+     - 1.50
+     - 1.94
    * - stability (deg)
      - at least 50
-     - 53.4
+     - 53.5
      - ss_cold_low_passives
-     - 53.4 to 64.3
+     - 53.5 to 64.3
+     - 53.5
+     - 63.7
    * - startup (us)
      - 2
      - 0.27
      - ss_hot
      - 0.15 to 0.27
+     - 0.15
+     - 0.20
+   * - ramp_current (mA)
+     - 1
+     - 0.652
+     - shifter_stress
+     - 0.138 to 0.652
+     - 0.412
+     - 0.272
    * - noise (nV/rtHz)
      - 60
      - 48.7
      - ss_hot
      - 35.7 to 48.7
+     - 35.7
+     - 47.7
 
-Every crossing meets every row. The thinnest is the phase margin with low passives at ss and -40 C (53.4 degrees at code 512), where the bias current is highest and the unity-gain frequency rises to 6.0 MHz. This is the case of review S2. The next thinnest is ff at 4.5 V and 105 C (54.7 degrees).
+Every crossing meets every row. The thinnest is the phase margin with low passives at ss and -40 C (53.5 degrees at code 512), where the bias current is highest and the unity-gain frequency rises to 6.0 MHz. This is the case of review S2. The two crossings that set the passives against the transistors are the last two columns. The hold's thresholds at every crossing are in the section on the supply ramps.
 
-On the present circuit only the two benches of the new block were run at the crossings (``signoff sim signoff/crossings/dac10_crossings.toml hold startup``):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Crossing
-     - Worst ramp peak (mA)
-     - Worst case
-     - Release on a 1 ms rise (V)
-     - Assertion on a 1 ms fall (V)
-     - Bias start-up (us)
-   * - ss_hot
-     - 0.297
-     - 1 ms rise, PD high, VREFL
-     - 3.13
-     - 2.92
-     - 0.273
-   * - ff_low_supply
-     - 0.185
-     - 1 ms rise, PD low, VREFH
-     - 2.79
-     - 2.59
-     - 0.201
-   * - sf
-     - 0.288
-     - 1 ms rise, PD low, VREFH
-     - 3.66
-     - 3.48
-     - 0.159
-   * - fs
-     - 0.358
-     - 1 ms rise, PD high, VREFL
-     - 3.31
-     - 3.13
-     - 0.202
-   * - shifter_stress
-     - 0.643
-     - 1 ms rise, PD high, VREFL
-     - 4.12
-     - 3.95
-     - 0.202
-   * - ss_cold_low_passives
-     - 0.630
-     - 1 ms rise, PD high, VREFL
-     - 4.17
-     - 4.01
-     - 0.154
-   * - ff_hot_high_passives
-     - 0.170
-     - 1 ms rise, PD low, VREFH
-     - 2.72
-     - 2.50
-     - 0.197
-
-Every crossing meets the 1 mA row and the 2 us start-up row. The latest release is on the 10 us rise at ss, -40 C and 4.5 V with low passives, at 4.43 V, because the detector's nanoampere nodes lag a fast ramp. That still lies below the 4.5 V floor of VDDA.
-
-The dc, settle, wake, loop and noise benches have not been run at the crossings on the present circuit, and that stands on the list of open items.
+An earlier run of the same target on the extracted arrays, before the hold's fix, gave the same figures in the loop, startup, settle, wake and noise benches to within 0.003 us, but the hold bench at sf read 1.243 mA (see the design failure note on the second release of the hold), and the dc bench at ss_hot and ff_low_supply fell into gmin stepping at most points and was stopped, which the bias nodesets now prevent.

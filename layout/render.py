@@ -8,8 +8,6 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ["dac10_ladder_r", "dac10_aux_r"]
-
 # GDS layer, fill colour, frame colour and stipple of each drawn layer
 LAYERS = [
     ((65, 20), 0x40A040, 0x40A040, 1),   # diffusion of the tap strips
@@ -55,18 +53,17 @@ def mark_generated(png, gds):
 
 
 def main(argv):
-    build = Path(argv[1]) if len(argv) > 1 else Path("build/layout")
-    doc = Path(argv[2]) if len(argv) > 2 else Path("doc")
-    for cell in CELLS:
-        gds = build / f"{cell}.gds"
-        if not gds.is_file():
-            print(f"render: {gds} is missing, run make layout first", file=sys.stderr)
-            return 1
-        png = doc / f"{cell}.png"
-        box = render(gds, png, 480)
-        mark_generated(png, gds)
-        print(f"render: {png} from {gds} ({box.width():.1f} by {box.height():.1f} um, "
-              f"{png.stat().st_size // 1024} kB)")
+    if len(argv) != 3:
+        print("usage: render.py CELL.gds CELL.png", file=sys.stderr)
+        return 2
+    gds, png = Path(argv[1]), Path(argv[2])
+    if not gds.is_file():
+        print(f"render: {gds} is missing, run make layout first", file=sys.stderr)
+        return 1
+    box = render(gds, png, 480)
+    mark_generated(png, gds)
+    print(f"render: {png} from {gds} ({box.width():.1f} by {box.height():.1f} um, "
+          f"{png.stat().st_size // 1024} kB)")
     return 0
 
 

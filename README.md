@@ -27,31 +27,35 @@ dac10 is a 10-bit voltage-mode R-2R DAC hard macro for SKY130. It shares a 2.5 V
 
 ## Results
 
-Every figure below comes from the schematic netlists (the arrays are not drawn yet), in the `.ci/run` of commit a317d19 on a fresh clone, which ran `signoff run signoff/dac10.toml` whole and ended SIGNOFF OPEN. The corners are tt (5.0 V, 27 C), slow_cold (ss, 4.5 V, -40 C, high passives, VCCD 1.62 V) and fast_hot (ff, 5.5 V, 105 C, low passives, VCCD 1.95 V). Mismatch rows take 20 fixed-seed samples at tt.
+Every figure below comes from the `.ci/run` of commit 14e179b on a fresh clone, which ran `signoff run` whole on each configuration and ended SIGNOFF OPEN on dac10 and SIGNOFF PASS on both arrays. In the rows of the macro both resistor arrays are simulated as extracted from their layouts with their wiring capacitance, and every other block is its schematic netlist with estimated wire loads (source "extracted arrays"). The rows of each array alone simulate it extracted with its wire resistance too (source "array, RC"). The corners are tt (5.0 V, 27 C), slow_cold (ss, 4.5 V, -40 C, high passives, VCCD 1.62 V) and fast_hot (ff, 5.5 V, 105 C, low passives, VCCD 1.95 V). Mismatch rows take 20 fixed-seed samples at tt.
 
-| row | bench | limit | tt | slow_cold | fast_hot |
-| --- | --- | --- | --- | --- | --- |
-| INL, compensated (LSB) | dc | 0.4 | 0.039 | 0.041 | 0.050 |
-| reference current peak-to-peak (% of uncompensated span) | dc | 12 | 2.38 | 2.33 | 2.49 |
-| DNL under mismatch, worst of 20 samples (LSB) | dc | 0.75 | 0.43 | | |
-| INL under mismatch, worst of 20 samples (LSB, stretch) | dc | 1 | 0.44 | | |
-| output noise at 10 kHz, code 512 (nV/rtHz) | noise | 60 | 41.6 | 37.0 | 46.0 |
-| settling 16 to 1008 and back (us) | settle | 2 | 0.84 | 0.64 | 0.76 |
-| settling 0 to 1023 and back (us, own row) | settle | 2 | 0.99 | 0.65 | 0.95 |
-| wake at code 1008 (us) | wake | 5 | 1.37 | 1.49 | 1.37 |
-| wake at codes 0 and 16 (us, own row) | wake | 5 | 1.91 | 1.84 | 1.96 |
-| whole macro, 100 codes, logic in the loop (LSB) | tran | 1 | 0.035 | 0.035 | 0.046 |
-| buffer phase margin, worst of codes 16, 512, 1008 (deg) | loop | at least 50 | 60.3 | 60.8 | 54.8 |
-| bias start-up (us) | startup | 2 | 0.18 | 0.22 | 0.17 |
-| peak line current on VDDA ramps (mA, own row) | hold | 1 | 0.24 | 0.43 | 0.27 |
-| peak line current on updates (mA, own stretch row) | charge | 1 | 0.98 | 0.87 | 1.06 |
-| logic bench failures of 1024 codes | logic | 0 | 0 | | |
-| unknown outputs after reset | reset | 0 | 0 | | |
-| power at code 512 (mW) | supply | 4 | open | | |
-| model agreement (LSB) | model | 0.15 | open | | |
-| setup and hold slack, route violations | flow | 0, 0, 0 | open | | |
+| row | bench | source | limit | tt | slow_cold | fast_hot |
+| --- | --- | --- | --- | --- | --- | --- |
+| INL, compensated (LSB) | dc | extracted arrays | 0.4 | 0.039 | 0.041 | 0.050 |
+| reference current peak-to-peak (% of uncompensated span) | dc | extracted arrays | 12 | 2.38 | 2.33 | 2.49 |
+| DNL under mismatch, worst of 20 samples (LSB) | dc | extracted arrays | 0.75 | 0.43 | | |
+| INL under mismatch, worst of 20 samples (LSB, stretch) | dc | extracted arrays | 1 | 0.44 | | |
+| output noise at 10 kHz, code 512 (nV/rtHz) | noise | extracted arrays | 60 | 41.6 | 37.0 | 46.0 |
+| settling 16 to 1008 and back (us) | settle | extracted arrays | 2 | 0.84 | 0.64 | 0.76 |
+| settling 0 to 1023 and back (us, own row) | settle | extracted arrays | 2 | 0.99 | 0.65 | 0.95 |
+| wake at code 1008 (us) | wake | extracted arrays | 5 | 1.37 | 1.49 | 1.37 |
+| wake at codes 0 and 16 (us, own row) | wake | extracted arrays | 5 | 1.91 | 1.84 | 1.96 |
+| whole macro, 100 codes, logic in the loop (LSB) | tran | extracted arrays | 1 | 0.035 | 0.035 | 0.046 |
+| buffer phase margin, worst of codes 16, 512, 1008 (deg) | loop | extracted arrays | at least 50 | 60.2 | 60.8 | 54.8 |
+| bias start-up (us) | startup | extracted arrays | 2 | 0.17 | 0.22 | 0.17 |
+| peak line current on VDDA ramps (mA, own row) | hold | extracted arrays | 1 | 0.35 | 0.51 | 0.18 |
+| peak line current on updates (mA, own stretch row) | charge | extracted arrays | 1 | 0.97 | 0.86 | 1.05 |
+| ladder array INL, matched units (LSB, own row) | ladder_network | array, RC | 0.1 | 0.010 | 0.009 | 0.011 |
+| ladder array DNL and INL under mismatch, worst of 20 (LSB, own rows) | ladder_network | array, RC | 0.75 and 1 | 0.39 and 0.47 | | |
+| auxiliary array ratio error, matched units (%, own row) | aux_legs | array, RC | 0.2 | 0.014 | 0.013 | 0.016 |
+| auxiliary array ratio error under mismatch, worst of 20 (%, own row) | aux_legs | array, RC | 1 | 0.16 | | |
+| logic bench failures of 1024 codes | logic | RTL in Icarus | 0 | 0 | | |
+| unknown outputs after reset | reset | RTL in Icarus | 0 | 0 | | |
+| power at code 512 (mW) | supply | | 4 | open | | |
+| model agreement (LSB) | model | | 0.15 | open | | |
+| setup and hold slack, route violations | flow | | 0, 0, 0 | open | | |
 
-Without compensation the same dc runs give 0.88 LSB of INL at tt, so the auxiliary DAC removes about 95% of the INL that the 50 ohm lines cause. The dc bench sweeps the connected core, with every block as transistors and nothing ideal between them. The power row waits for the synthesized logic at transistor level. With the logic core in d_cosim, the same run's supply bench reads 2.27 mW at tt and 0.81 uA in power-down at fast_hot, 1.5 us after PD rises, figures that leave out the logic's own supply current. The peak line current of an update misses its stretch row at fast_hot, and stands on the list of open items. The runs that the design reviews asked for, and the crossings that CI does not run, are recorded in `doc/runs.rst`.
+Without compensation the same dc runs give 0.88 LSB of INL at tt, so the auxiliary DAC removes about 95% of the INL that the 50 ohm lines cause. The dc bench sweeps the connected core, with every block as transistors and nothing ideal between them. Against the schematic arrays (the CI run of commit a317d19), the extracted capacitance leaves every dc, settle, wake and tran figure as it was, and moves the phase margin by under 0.1 degree and the peak line current of an update by about 1%. The ramp and start-up figures moved with a fix of the hold, which released twice on some ramps (see `doc/failures.rst`). The power row waits for the synthesized logic at transistor level. With the logic core in d_cosim, the same run's supply bench reads 2.27 mW at tt and 0.81 uA in power-down at fast_hot, 1.5 us after PD rises, figures that leave out the logic's own supply current. The peak line current of an update misses its stretch row at fast_hot, and stands on the list of open items. The runs that the design reviews asked for, and the crossings that CI does not run, are recorded in `doc/runs.rst`.
 
 ## Drawn arrays
 
@@ -80,14 +84,14 @@ After RST_N the code is 0 and the auxiliary code is 57, so the reference lines c
 
 ## Using the project
 
-You need the sign-off command `signoff`, ngspice with its XSPICE code models and Icarus Verilog's ivlng library for d_cosim, Icarus Verilog, Magic, the sky130A kit under `$PDK_ROOT`, and Python 3 with numpy and pytest. The layout images need the klayout module of `$PYTHON_EXE`. `signoff` is the project's sign-off. It prints its verdict on its last line, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list of open items in `signoff/pending`.
+You need the sign-off command `signoff`, ngspice with its XSPICE code models and Icarus Verilog's ivlng library for d_cosim, Icarus Verilog, Magic, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and the klayout module of `$PYTHON_EXE`, which renders the layout images. `signoff` is the project's sign-off. It prints its verdict on its last line, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list of open items in `signoff/pending`.
 
 | command | what it does |
 | --- | --- |
 | `make` | builds the logic, the bench stimulus and the layouts of both arrays, runs every bench once at the typical corner, and prints the table of figures and the open rows by name. It fails only where a row that is neither open nor a stretch row misses, or a bench cannot run. |
 | `make check` | builds everything, runs the tests of the measurement code, then `signoff run` whole on each configuration in `signoff/` |
-| `make layout` | draws both resistor arrays with Magic into `build/layout/CELL.gds`, and prints the length and resistance of every strap |
-| `make layout-png` | draws the images of both arrays in `doc/` from the built GDS |
+| `make layout` | draws both resistor arrays with Magic into `build/layout/CELL.gds`, prints the length and resistance of every strap, and renders a small image of each array into `build/layout/CELL.png` |
+| `make layout-png` | copies the two images into `doc/`, where they are committed |
 | `make crossings` | runs each block's shortest bench once at the crossings that CI does not run |
 
 CI runs `.ci/run`, which installs what it needs and calls `make check`.
