@@ -27,7 +27,7 @@ dac10 is a 10-bit voltage-mode R-2R DAC hard macro for SKY130. It shares a 2.5 V
 
 ## Results
 
-Every figure below comes from the `.ci/run` of commit 14e179b on a fresh clone, which ran `signoff run` whole on each configuration and ended SIGNOFF OPEN on dac10 and SIGNOFF PASS on both arrays. In the rows of the macro both resistor arrays are simulated as extracted from their layouts with their wiring capacitance, and every other block is its schematic netlist with estimated wire loads (source "extracted arrays"). The rows of each array alone simulate it extracted with its wire resistance too (source "array, RC"). The corners are tt (5.0 V, 27 C), slow_cold (ss, 4.5 V, -40 C, high passives, VCCD 1.62 V) and fast_hot (ff, 5.5 V, 105 C, low passives, VCCD 1.95 V). Mismatch rows take 20 fixed-seed samples at tt.
+Every figure below comes from the `.ci/run` of commit 60cdd46 on a fresh clone, which ran `signoff run` whole on each configuration and ended SIGNOFF OPEN on dac10 and SIGNOFF PASS on both arrays. In the rows of the macro both resistor arrays are simulated as extracted from their layouts with their wiring capacitance, and every other block is its schematic netlist with estimated wire loads (source "extracted arrays"). The rows of each array alone simulate it extracted with its wire resistance too (source "array, RC"). The corners are tt (5.0 V, 27 C), slow_cold (ss, 4.5 V, -40 C, high passives, VCCD 1.62 V) and fast_hot (ff, 5.5 V, 105 C, low passives, VCCD 1.95 V). Mismatch rows take 20 fixed-seed samples at tt.
 
 | row | bench | source | limit | tt | slow_cold | fast_hot |
 | --- | --- | --- | --- | --- | --- | --- |
