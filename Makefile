@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -l $(KIT_VERILOG)/primitives.v -l $(KIT_VERILOG)/sky130_fd_sc_hd.v
-CONFIGS := $(filter-out %.limits.toml %.benches.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml %.benches.toml %.corners.toml,$(wildcard signoff/*.toml))
 BENCHES := dc tran settle wake supply noise loop startup hold charge logic reset
 JOBS ?= $(shell nproc)
 
@@ -35,7 +35,9 @@ build/stimulus/tran.inc: benches/stimulus.py
 # Draw the resistor arrays
 .PHONY: layout layout-png
 
-layout: build/layout/dac10_ladder_r.gds build/layout/dac10_aux_r.gds build/layout/dac10_ladder_r.png build/layout/dac10_aux_r.png
+ARRAYS := dac10_ladder_r dac10_aux_r
+
+layout: $(ARRAYS:%=build/layout/%.gds) $(ARRAYS:%=build/layout/%.png)
 
 build/layout/%.gds: layout/%.tcl layout/resistor_row.tcl
 	@mkdir -p $(@D)
@@ -49,7 +51,7 @@ build/layout/%.png: build/layout/%.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@
 
 layout-png: layout
-	cp build/layout/dac10_ladder_r.png build/layout/dac10_aux_r.png doc/
+	cp $(ARRAYS:%=build/layout/%.png) doc/
 
 logic-bench: build/logic/dac10_ctrl_tb.vvp
 	vvp -n $<

@@ -182,7 +182,6 @@ def charge():
     print(f"peak_ma = {worst_peak * 1e3:.4f}")
 
 
-
 def ladder_network():
     codes, values = waveform("ladder_out.txt")
     volts = measure.by_code(codes, values[:, 0])

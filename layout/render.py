@@ -5,7 +5,6 @@ import sys
 import zlib
 from pathlib import Path
 
-import klayout.db as db
 import klayout.lay as lay
 
 # GDS layer, fill colour, frame colour and stipple of each drawn layer

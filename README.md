@@ -105,7 +105,7 @@ CI runs `.ci/run`, which installs what it needs and calls `make check`.
 | `rtl/` | dac10_ctrl, the compensation logic |
 | `tb/` | the logic's self-checking bench, its reset test, its truth table and the d_cosim wrapper |
 | `benches/` | the ngspice decks and command benches, named as the figures of the specification name them, and the measurement code |
-| `signoff/` | the configuration of the macro, one for each drawn array, the locked limits, the list of open items and the configuration of the crossings |
+| `signoff/` | the configuration of the macro, one for each drawn array with their shared corners, the locked limits, the list of open items and the configuration of the crossings |
 | `tests/` | tests of the measurement code, and the planted faults |
 | `doc/` | the design review, notes on design failures, recorded runs and the layout images |
 
