@@ -61,7 +61,7 @@ The first hold bench ran every ramp in one transient and read 1.145 mA in VREFL 
 Second release of the hold
 --------------------------
 
-With the arrays extracted, the hold bench at the sf crossing read 1.243 mA into VREFL on the 10 us rise with PD low. The hold released at 3.93 V, asserted again 33 ns later and released for good at 3.95 V, and the brief assertion pulled the down gates of every leg at once. The same run showed up to five releases on the 1 ms rise at ff, 105 C and 5.5 V with high passives. The cause is the hysteresis switches XMTS and XMGS. Their gate edges on release kicked boost above VDDA and sinkh below VSSA, nodes of a few femtofarads, which for about 30 ns raised the stack current and the extra pull-down on good, the opposite of the hysteresis that they switch, and good fell back under the Schmitt trigger's threshold while good_n still sat between the rails. Three attempts were made:
+With the arrays extracted, the hold bench at the sf crossing read 1.243 mA into VREFL on the 10 us rise with PD low, in a run of ``make crossings``. The hold released at 3.93 V, asserted again 33 ns later and released for good at 3.95 V, and the brief assertion pulled the down gates of every leg at once. The same run showed up to five releases on the 1 ms rise at ff, 105 C and 5.5 V with high passives. The cause is the hysteresis switches XMTS and XMGS. Their gate edges on release kicked boost above VDDA and sinkh below VSSA, nodes of a few femtofarads, which for about 30 ns raised the stack current and the extra pull-down on good, the opposite of the hysteresis that they switch, and good fell back under the Schmitt trigger's threshold while good_n still sat between the rails. Three attempts were made, each judged by the hold bench at the three corners and the seven crossings on the extracted arrays (``signoff sim signoff/dac10.toml hold --samples 0`` and ``signoff sim signoff/crossings/dac10_crossings.toml hold``):
 
 .. list-table::
    :header-rows: 1

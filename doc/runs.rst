@@ -6,9 +6,11 @@ These runs were made once, outside CI unless the section says otherwise, with th
 CI run of this landing
 ----------------------
 
-The ``.ci/run`` of commit 60cdd46 on a fresh clone, with an empty HOME, a copy of the shared folder beside it and nothing else running on the machine, exited 0. It ended SIGNOFF OPEN on dac10, with the three planted circuit and logic faults caught, and SIGNOFF PASS on dac10_ladder_r, with the layout fault caught, and on dac10_aux_r. 71 tests passed. ``make check`` took 2,362 s of wall time on 8 cores (``nproc``), and the script and its children used 239 CPU minutes (236.1 user and 3.2 system, from ``times`` at its end). The spec runs of dac10 took 2,178 s and its fault runs 160 s, and both array configurations took about 20 s together. The dc bench's 23 runs go first, eight at a time, and the three tran runs, which start only after them, take most of the rest. Later commits change only this page and the open items without a colon in ``signoff/pending``, which no check reads.
+The ``.ci/run`` of commit 60cdd46 on a fresh clone, with an empty HOME, a copy of the shared folder beside it and nothing else running on the machine, exited 0. It ended SIGNOFF OPEN on dac10, with the three planted circuit and logic faults caught, and SIGNOFF PASS on dac10_ladder_r, with the layout fault caught, and on dac10_aux_r. 71 tests passed. ``make check`` took 2,362 s of wall time on 8 cores (``nproc``), and the script and its children used 239 CPU minutes (236.1 user and 3.2 system, from ``times`` at its end). The spec runs of dac10 took 2,178 s and its fault runs 160 s, and both array configurations took about 20 s together. The dc bench's 23 runs go first, eight at a time, and the three tran runs, which start only after them, take most of the rest. Later commits change only the documents and the open items without a colon in ``signoff/pending``, which no check reads.
 
 CPU time a run: dc 622, 734 and 636 s at tt, slow_cold and fast_hot, and 334 to 423 s a mismatch sample. Analysis time a corner (tt, slow_cold, fast_hot): tran 700, 919 and 644 s, settle 115, 149 and 110 s, wake 131, 166 and 118 s, charge 162, 206 and 148 s, hold 36, 40 and 37 s, startup 19, 24 and 13 s, loop 9, 10 and 9 s, noise 12, 17 and 5 s, and supply 32 s at tt and 26 s at fast_hot. The ladder array's bench takes 2.5 s a run and the auxiliary array's 0.01 s. The tran bench misses its budget of 9 minutes a corner (10.7 to 15.3), and the dc bench misses its budgets of 10 minutes a corner (10.4 to 12.2) and 3.5 minutes a sample (5.6 to 7.1), which the CI budget of 60 minutes still holds.
+
+The ``.ci/run`` of commit af645d7, which moves the array configurations' corners into one included file, names the arrays once in the Makefile and drops an unused import, ran on a fresh clone in the same way: exit 0, the same verdicts and faults, 71 tests passed, every figure the same to the last digit printed, ``make check`` 2,260 s of wall time on 8 cores and 242 CPU minutes (238.8 user and 3.3 system).
 
 The ``.ci/run`` of commit 14e179b, which differs from 60cdd46 in how the build draws the layout images, in a comment of the array configurations and in the documents, gave every figure to the last digit printed in 2,202 s and 234 CPU minutes. The CI run of the previous landing, of commit 16e683b on the schematic arrays, took 2,271 s and 235 CPU minutes, and two earlier runs of that landing gave every figure to the last digit printed: that of commit a317d19, in 2,861 s, and that of commit 4fc7c41, in 2,178 s. Sections below that name one of those runs record the circuit before its arrays were drawn.
 
