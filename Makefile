@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -l $(KIT_VERILOG)/primitives.v -l $(KIT_VERILOG)/sky130_fd_sc_hd.v
 CONFIGS := $(filter-out %.limits.toml %.benches.toml %.corners.toml,$(wildcard signoff/*.toml))
-BENCHES := dc tran settle wake supply noise loop startup hold charge logic reset
+BENCHES := dc tran settle wake supply noise loop startup hold charge params model logic reset
 JOBS ?= $(shell nproc)
 
 .PHONY: all build logic stimulus logic-bench reset-bench test signoff check table crossings clean
@@ -82,6 +82,18 @@ table: build
 # Run each block's shortest bench once at the crossings that CI does not run
 crossings: build
 	signoff sim signoff/crossings/dac10_crossings.toml dc loop startup hold settle wake noise -j $(JOBS) --out build/signoff/crossings
+
+# Records of the real-number model that CI does not run. The mismatch record takes the
+# unit's sigma in each of two mismatch samples and sweeps 1,000 draws of the model in each.
+.PHONY: model-mismatch model-iref
+
+CORNER ?= tt
+
+model-mismatch: build
+	signoff sim signoff/records/dac10_records.toml model_mismatch --corner tt --samples 2 -j 2 --out build/signoff/model_mismatch
+
+model-iref: build
+	signoff sim signoff/records/dac10_records.toml model_iref --corner $(CORNER) --samples 0 -j 1 --out build/signoff/model_iref_$(CORNER)
 
 clean:
 	rm -rf build

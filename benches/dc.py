@@ -151,25 +151,49 @@ def guide(log):
         raise measure.MeasureError("the operating point printed a voltage that is not a number") from None
 
 
-def read_range(folder, name, first):
+# Codes of a range that a sweep takes, as (first, last, step) offsets from the range's first code
+EVERY_CODE = ((0, RANGE - 1, 1),)
+
+
+SPARSE_STEPS = ((0, RANGE - 8, 8), (RANGE - 1, RANGE - 1, 1))
+
+
+def range_codes(first, steps):
+    return [code for start, stop, step in steps for code in range(first + start, first + stop + 1, step)]
+
+
+def range_codes_all(steps):
+    return [code for first in range(0, measure.CODES, RANGE) for code in range_codes(first, steps)]
+
+
+def read_range(folder, name, first, steps=EVERY_CODE):
     """Codes, output voltage and reference current of one range."""
-    table = measure.read_columns(folder / f"{name}_{first}.txt", 3)
-    if np.rint(table[:, 0]).astype(int).tolist() != list(range(first, first + RANGE)):
-        raise measure.MeasureError(f"{name}_{first}.txt does not hold codes {first} to {first + RANGE - 1}")
+    tables = [measure.read_columns(folder / f"{name}_{first + start}.txt", 3) for start, _, _ in steps]
+    table = np.concatenate(tables)
+    expected = range_codes(first, steps)
+    if np.rint(table[:, 0]).astype(int).tolist() != expected:
+        raise measure.MeasureError(f"the {name} sweep of the range from code {first} does not hold codes {expected[0]} to {expected[-1]}")
     return table
 
 
 def sweep(folder, aux_codes, rail, sweeps):
-    """The connected core over every code, a range at a time, each range started from an operating point at its centre."""
+    """The connected core over every code, a range at a time, each range started from an operating point at its centre.
+
+    Each sweep is (name, compensated) for every code, or (name, compensated, steps) for the codes that
+    steps picks in each range."""
+    sweeps = [(name, compensated, *rest) if rest else (name, compensated, EVERY_CODE) for name, compensated, *rest in sweeps]
     print(f"dc: solving the core at code {RANGE // 2}", flush=True)
     solution = guide(simulate(folder, "guide", core_deck(aux_codes, rail, RANGE // 2, {}, operating_point(RANGE // 2))))
-    tables = {name: [] for name, _ in sweeps}
+    tables = {name: [] for name, _, _ in sweeps}
+    points = sum(len(range_codes(0, steps)) for _, _, steps in sweeps)
     stepped = 0
     for first in range(0, measure.CODES, RANGE):
         control = []
-        for name, compensated in sweeps:
-            control += [f"alter vcomp {int(compensated)}", f"dc vcode {first} {first + RANGE - 1} 1",
-                        f"wrdata {folder}/{name}_{first}.txt v(out) i(vref)"]
+        for name, compensated, steps in sweeps:
+            control.append(f"alter vcomp {int(compensated)}")
+            for start, stop, step in steps:
+                control += [f"dc vcode {first + start} {first + stop} {step}",
+                            f"wrdata {folder}/{name}_{first + start}.txt v(out) i(vref)"]
         control.append(f"echo {SWEPT_MARK}")
         following = first + RANGE + RANGE // 2
         last_range = following >= measure.CODES
@@ -181,17 +205,18 @@ def sweep(folder, aux_codes, rail, sweeps):
         swept, after = log.split(SWEPT_MARK, 1)
         count = swept.count(STARTING)
         stepped += count
-        print(f"dc: codes {first} to {first + RANGE - 1}: {count} of {RANGE * len(sweeps)} points in gmin stepping"
+        print(f"dc: codes {first} to {first + RANGE - 1}: {count} of {points} points in gmin stepping"
               + (", and the operating point at the next centre too" if STARTING in after else ""), flush=True)
-        for name, _ in sweeps:
-            tables[name].append(read_range(folder, name, first))
+        for name, _, steps in sweeps:
+            tables[name].append(read_range(folder, name, first, steps))
         if not last_range:
             solution = guide(log)
-    print(f"dc: {stepped} of {measure.CODES * len(sweeps)} points needed gmin stepping")
+    print(f"dc: {stepped} of {points * measure.CODES // RANGE} points needed gmin stepping")
     found = {}
-    for name, _ in sweeps:
+    for name, _, steps in sweeps:
         table = np.concatenate(tables[name])
-        found[name] = measure.by_code(table[:, 0], table[:, 1]), measure.by_code(table[:, 0], -table[:, 2])
+        order = measure.by_code if steps == EVERY_CODE else measure.by_some_codes
+        found[name] = order(table[:, 0], table[:, 1]), order(table[:, 0], -table[:, 2])
     return found
 
 

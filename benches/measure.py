@@ -62,6 +62,16 @@ def by_code(codes, values):
     return ordered
 
 
+def by_some_codes(codes, values):
+    """Order values by code, with NaN at every code left out; no code may come twice."""
+    codes = np.rint(np.asarray(codes)).astype(int)
+    if codes.size != np.unique(codes).size or codes.min() < 0 or codes.max() >= CODES:
+        raise MeasureError("the sweep holds a code twice or a code outside 0 to 1023")
+    ordered = np.full(CODES, np.nan)
+    ordered[codes] = values
+    return ordered
+
+
 def check_span(volts, first=FIRST, last=LAST):
     """A dead or parked macro has no span, so it gets no figure."""
     span = volts[last] - volts[first]
