@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -l $(KIT_VERILOG)/primitives.v -l $(KIT_VERILOG)/sky130_fd_sc_hd.v
 CONFIGS := $(filter-out %.limits.toml %.benches.toml %.corners.toml,$(wildcard signoff/*.toml))
-BENCHES := dc tran settle wake supply noise loop startup hold charge params model logic reset
+BENCHES := dc tran settle wake supply noise loop startup hold charge params model logic reset logic_routed reset_routed
 JOBS ?= $(shell nproc)
 
 .PHONY: all build logic stimulus logic-bench reset-bench test signoff check table crossings clean
@@ -57,6 +57,47 @@ logic-bench: build/logic/dac10_ctrl_tb.vvp
 	vvp -n $<
 
 reset-bench: build/logic/dac10_ctrl_reset_tb.vvp
+	vvp -n $<
+
+# Harden the logic in the kit's OpenROAD flow, once a build
+FLOW_WORK := build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/dac10_ctrl/base
+FLOW_CORES ?= 3
+KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+ROUTED_BENCHES := build/logic/dac10_ctrl_tb_routed.vvp build/logic/dac10_ctrl_reset_tb_routed.vvp
+
+.PHONY: flow gate-netlist logic-bench-routed reset-bench-routed
+
+build: flow gate-netlist $(ROUTED_BENCHES) build/stimulus/supply_state.inc
+
+flow: $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.cdl
+
+$(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.cdl &: rtl/dac10_ctrl.sv flow/config.mk flow/dac10_ctrl.sdc flow/post_cts.tcl flow/post_route.tcl flow/run.py
+	$(PYTHON) flow/run.py run --work $(FLOW_WORK) --cores $(FLOW_CORES)
+
+# Convert the routed netlist to the macro's logic subcircuit, and check it in reset
+gate-netlist: build/logic/dac10_logic_gates.spice build/logic/gates_check/passed
+
+build/logic/dac10_logic_gates.spice: $(FLOW_RESULTS)/6_final.cdl flow/cdl_to_spice.py benches/dac10_logic_cosim.spice
+	$(PYTHON) flow/cdl_to_spice.py $< $(KIT_SPICE) $@
+
+build/logic/gates_check/passed: build/logic/dac10_logic_gates.spice flow/check_gates.py
+	$(PYTHON) flow/check_gates.py $< $(@D)
+	@touch $@
+
+# Start the supply bench's registers at code 512
+build/stimulus/supply_state.inc: build/logic/dac10_logic_gates.spice benches/logic_state.py rtl/dac10_ctrl.sv
+	$(PYTHON) benches/logic_state.py $< $(KIT_SPICE) $@ --code 512
+
+# Run the logic bench and the reset test on the routed netlist
+build/logic/%_routed.vvp: $(FLOW_RESULTS)/6_final.v tb/%.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -s $* -o $@ $^
+
+logic-bench-routed: build/logic/dac10_ctrl_tb_routed.vvp
+	vvp -n $<
+
+reset-bench-routed: build/logic/dac10_ctrl_reset_tb_routed.vvp
 	vvp -n $<
 
 test:
