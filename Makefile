@@ -136,5 +136,14 @@ model-mismatch: build
 model-iref: build
 	signoff sim signoff/records/dac10_records.toml model_iref --corner $(CORNER) --samples 0 -j 1 --out build/signoff/model_iref_$(CORNER)
 
+# Write the datasheet's table and plots from the sign-off runs in build/signoff, with matplotlib,
+# which CI does not need
+.PHONY: datasheet
+
+RUN ?= $(error name the run, for example make datasheet RUN="CI run of commit abc1234")
+datasheet:
+	$(PYTHON) doc/figures.py "$(RUN)"
+	$(PYTHON) doc/plots.py build/signoff/dac10/spec --out doc
+
 clean:
 	rm -rf build

@@ -37,6 +37,7 @@ ac dec 40 100 100meg
 let loop = -v(out) / v(inn)
 let loop_db = db(loop)
 let loop_phase = 180 / pi * cph(loop)
+wrdata loop16.txt loop_db loop_phase
 meas ac gain16_db find loop_db at=100
 meas ac ugf16 when loop_db=0
 meas ac phase16 find loop_phase at=ugf16
@@ -50,6 +51,7 @@ ac dec 40 100 100meg
 let loop = -v(out) / v(inn)
 let loop_db = db(loop)
 let loop_phase = 180 / pi * cph(loop)
+wrdata loop512.txt loop_db loop_phase
 meas ac gain512_db find loop_db at=100
 meas ac ugf512 when loop_db=0
 meas ac phase512 find loop_phase at=ugf512
@@ -63,6 +65,7 @@ ac dec 40 100 100meg
 let loop = -v(out) / v(inn)
 let loop_db = db(loop)
 let loop_phase = 180 / pi * cph(loop)
+wrdata loop1008.txt loop_db loop_phase
 meas ac gain1008_db find loop_db at=100
 meas ac ugf1008 when loop_db=0
 meas ac phase1008 find loop_phase at=ugf1008

@@ -16,8 +16,13 @@ SETTLE_WINDOW = 4e-6
 WAKE_WINDOW = 10e-6
 WAKE_PARKED = 10e-6
 WAKE_CODES = (1008, 16, 0)
-SUPPLY_RUN = 2e-6
-SUPPLY_PARKED = 2.5e-6
+SUPPLY_CODE = 512
+SUPPLY_CYCLES = 10
+SUPPLY_RUN_START = 100e-9
+# VDDA's current falls with a time constant of about 0.7 us after PD rises, from 7 uA at
+# 0.2 us to 0.9 uA at 1.6 us at fast_hot, so the power-down window starts 1.5 us after
+# PD. The clock-gated logic costs almost no simulation time there.
+SUPPLY_PD_DELAY = 1.5e-6
 CHARGE_SPACING = 1e-6
 CHARGE_CODES = (16, 1008, 16, 127, 128, 127, 255, 256, 255, 511, 512, 511, 0, 1023, 0, 512)
 CHARGE_PARKED = 2e-6
@@ -137,8 +142,27 @@ def hold_supply():
     return [f"vdda vdda 0 pwl({' '.join(words)})"]
 
 
-def supply_pd_rise():
-    return FIRST_UPDATE + SUPPLY_RUN
+def supply_windows():
+    """Power averaging window with the clock running, PD rise, and power-down averaging window, in seconds."""
+    run_end = SUPPLY_RUN_START + SUPPLY_CYCLES * CLOCK_PERIOD
+    parked_start = run_end + SUPPLY_PD_DELAY
+    return (SUPPLY_RUN_START, run_end), run_end, (parked_start, parked_start + SUPPLY_CYCLES * CLOCK_PERIOD)
+
+
+def supply_sources(level="vccd"):
+    """Code 512 and RST_N high from the operating point on, the clock running throughout, then PD.
+
+    The registers start at code 512 from the deck's initial conditions, so no reset or first update
+    is needed, and every clock edge loads the code that they already hold."""
+    _, pd_rise, (_, end) = supply_windows()
+    lines = []
+    for bit in range(10):
+        lines += [f"vd{bit} d{bit}_drive 0 {{{level}*{(SUPPLY_CODE >> bit) & 1}}}", f"rd{bit} d{bit}_drive d{bit} 100"]
+    edges = [CLOCK_PERIOD / 2 + index * CLOCK_PERIOD for index in range(int(end / CLOCK_PERIOD) + 1)]
+    lines += [f"vclk clk_drive 0 {clock_pwl(edges, level)}", "rclk clk_drive clk 100"]
+    lines += [f"vrst rst_n_drive 0 {{{level}}}", "rrst rst_n_drive rst_n 100"]
+    lines += [f"vpd pd_drive 0 {pwl([(pd_rise, 1)], level)}", "rpd pd_drive pd 100"]
+    return lines
 
 
 def write(folder):
@@ -148,7 +172,7 @@ def write(folder):
     files = {
         "tran.inc": sources(tran_updates()),
         "settle.inc": sources(settle_updates()),
-        "supply.inc": sources([(FIRST_UPDATE, 512)], [(supply_pd_rise(), 1)], continuous_until=supply_pd_rise() + SUPPLY_PARKED),
+        "supply.inc": supply_sources(),
     }
     files["wake.inc"] = sources(wake_updates(), wake_pd_points())
     files["charge.inc"] = sources(charge_updates(), [(charge_release() - CHARGE_PARKED, 1), (charge_release(), 0)])

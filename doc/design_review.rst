@@ -162,3 +162,38 @@ The drawn-arrays work of an earlier attempt ran past CI's time limit three times
      - moderate
      - The startup bench keeps PD release and the rising ramps with PD low that its row names. The hold bench runs the rising and falling ramps with PD low and high and prints the line currents.
      - startup and hold benches at every corner, and the fault startup_disabled on the startup row.
+
+Review of the CI budget for the model and the hardened logic
+------------------------------------------------------------
+
+The remaining parts were read against the CI budget by hand calculation before they were built. Each finding below was then checked by timing the part at one corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V12
+     - A model bench that repeats the connected sweep compensated and uncompensated costs 7.5 to 11 CPU minutes a corner, and without the dc bench's ranges, nodesets and tolerances each code is a cold solve (41 to 55 minutes a corner) with up to 0.38 LSB of solver error against a 0.15 LSB row.
+     - serious
+     - The model bench calls the dc bench's own sweep, with its ranges, nodesets and tolerances, over every code compensated and 144 codes uncompensated (every eighth code and the code below each multiple of 64).
+     - model bench CPU time at tt (396 s, of which 390 s in the connected sweep) and the agreement rows at every corner (page of recorded runs).
+   * - V13
+     - The supply bench with the routed logic costs about 5 CPU minutes a simulated microsecond, so a run from reset through a few microseconds of clock is the longest single run.
+     - serious
+     - The deck starts from an operating point with the registers held at code 512 by initial conditions on their slave latches, averages power over ten clock cycles, raises PD and averages the current over ten cycles from 0.2 us after it, 1.3 us in all. KLU is used in this deck only, because it runs no .noise.
+     - supply bench time at fast_hot and tt (page of recorded runs).
+   * - V14
+     - A fault that moves a model figure can only be caught on the model bench, 20 CPU minutes rerun at three corners, and a thermometer up PMOS at half width reaches the model and the transistor curve alike, so the agreement rows need not fail.
+     - serious
+     - The params bench makes the block runs alone (5 s of CPU a corner) and prints every switch size's up and down resistance, and the largest up-down difference scaled to the bit-6 size is held to 25 ohm. The planted fault up_pmos_half_width draws every up PMOS at half width and is aimed at that row.
+     - the fault up_pmos_half_width failing switch_matching in the sign-off run.
+   * - V15
+     - At their lines the benches add up to about 240 CPU minutes, the flow runs twice, and 30 minutes on 8 cores cannot be met.
+     - moderate
+     - The budget is restated with the flow in the build and in its bench, and CI is held under 60 minutes wall, with `nproc` logged.
+     - CI wall and CPU time of the landing (page of recorded runs).

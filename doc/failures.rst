@@ -40,6 +40,8 @@ Every update moves charge through the shared lines, even though their static loa
 
 A first try kept the drivers' widths and only lengthened them to 20 um. Their large gate area then coupled the fast edge of the decode stage into the big gates, and the thermometer legs kicked about 1 mA into VREFH a few nanoseconds after each clock edge. Narrow drivers removed that kick.
 
+The project's stretch row on the peak line current (1 mA) is still missed at fast_hot, by 0.048 mA on the step from 1023 to 0 in VREFH (CI run of commit 60cdd46, with the extracted arrays). Two more attempts lengthened every driver again, at fast_hot with the charge and settle benches on copies of the project (``signoff sim signoff/dac10.toml charge settle --corner fast_hot``, commit 1d1ce6d). With 1.25 times the present lengths (672/units and 1344/units um) the worst peak rose to 1.162 mA, and with 1.5 times (806.4/units and 1612.8/units um) to 1.261 mA, both on the same step, while full-scale settling stayed at 0.97 and 0.98 us. The peak grows with slower edges, so the edge rate is not what sets it any more, and its cause was not traced further. The present lengths stay, and the row stays open with its best figure. A lower peak needs a different switch sequence, for example a staggered release of the thermometer legs, which is not built.
+
 Supply ramps
 ------------
 

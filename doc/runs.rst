@@ -14,6 +14,55 @@ The ``.ci/run`` of commit af645d7, which moves the array configurations' corners
 
 The ``.ci/run`` of commit 14e179b, which differs from 60cdd46 in how the build draws the layout images, in a comment of the array configurations and in the documents, gave every figure to the last digit printed in 2,202 s and 234 CPU minutes. The CI run of the previous landing, of commit 16e683b on the schematic arrays, took 2,271 s and 235 CPU minutes, and two earlier runs of that landing gave every figure to the last digit printed: that of commit a317d19, in 2,861 s, and that of commit 4fc7c41, in 2,178 s. Sections below that name one of those runs record the circuit before its arrays were drawn.
 
+Real-number model (review cases V12 and V14)
+--------------------------------------------
+
+The params bench makes the block runs of the model alone: the unit of each extracted array, the ladder-only rail, every switch size up and down at its operating voltage, the buffer's transfer at five levels, its loop's unity-gain frequency, its slew and its wake delay. At tt (``signoff sim signoff/dac10.toml params --corner tt --samples 0 -j 1``, commit 60086bc) it read a unit of 40,006 ohm in both arrays, a rail of 2.3145 ohm, 52.15 ohm up and 54.31 ohm down for the bit-6 switch, 26.06 and 27.14 ohm for the thermometer switch, a buffer offset of 0.056 mV with a gain of 1.0000 and a residual of 0.0014 LSB, a unity-gain frequency of 4.69 MHz, slew rates of 8.8 V/us rising and 9.9 V/us falling, and a wake delay of 0.75 us. The largest up-down difference, scaled to the bit-6 size (the switch_matching row, 25 ohm), was 2.17 ohm. The bench took 5.1 s of CPU time.
+
+The model bench at tt (``signoff sim signoff/dac10.toml model --corner tt --samples 0 -j 1``, commit 60086bc) took 396.5 s of CPU time, of which 390.3 s was the connected sweep (1,168 points, none in gmin stepping), 4.5 s the block runs and 1.7 s the model. This is 6.6 CPU minutes against the plan's 6. The model's INL is 0.0408 LSB compensated and 0.8778 LSB uncompensated, against 0.0388 and 0.8752 LSB of the transistors (the latter from the dc bench). The largest difference of the INL curves is 0.0027 LSB compensated over codes 16 to 1008 and 0.0026 LSB uncompensated over the 142 codes of the sparse sweep between 16 and 1008. The model's VREFH current lies within 10.1 nA of the transistors'. The model's own wake (1.19 us) and full-scale settling (0.45 us) are shorter than the transistors' (1.37 and 0.84 us), because its buffer has only a slew rate and one pole, so no row judges them.
+
+The planted fault up_pmos_half_width draws the up PMOS of every switch at half width. Run on a copy of the project through the params bench, it raised the bit-6 up resistance from 52.1 to 73.2 ohm at tt, and the switch_matching figure read 22.1, 38.6 and 14.3 ohm at tt, slow_cold and fast_hot, so the row fails at slow_cold. The thermometer switch then read 36.6 ohm up against 27.1 ohm down at tt.
+
+``make model-mismatch`` (commit 60086bc) takes the unit's sigma from 1,000 units under the kit's mismatch model in each of two mismatch samples, and sweeps 1,000 draws of the model in each, with the numpy seed equal to the sample number. Only the resistors vary between draws. Each sample took 702 to 703 s of CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Unit sigma (%)
+     - Worst INL (LSB)
+     - Worst DNL (LSB)
+     - Median INL and DNL (LSB)
+     - Yield against 1 LSB INL and 0.75 LSB DNL
+   * - 1
+     - 0.1365
+     - 0.627
+     - 0.684
+     - 0.267 and 0.251
+     - 100 % of 1,000
+   * - 2
+     - 0.1321
+     - 0.663
+     - 0.503
+     - 0.255 and 0.236
+     - 100 % of 1,000
+
+``make model-iref`` (commit 60086bc, 312 s of CPU time) steps the model through every pair of codes at tt. The worst static step of the VREFH current is 2.589 uA (2.370 % of the uncompensated span), between codes 516 and 787. If every leg that changes were open at once, the line would carry 110.9 uA (101.5 %) less or more, between codes 19 and 516. That is a static bound with no leg charge, and the charge bench gives the transient peaks.
+
+Hardened logic
+--------------
+
+``make flow`` takes dac10_ctrl through the kit's OpenROAD flow at 20 MHz on 3 cores in 126 s of wall time and 203 s of CPU time: 603 logic cells of 79 kinds (with the clock-gate cell kept), 143 tap cells and 1,097 fill cells. The worst setup slack of both corners is 8.86 ns (slow corner, code[1] to aux[4]), the worst hold slack 0.16 ns (fast corner, the aux[1] register to its output), and there are no detailed-route DRC, antenna or unrouted-net violations. Four runs gave the same figures. ``flow/cdl_to_spice.py`` converts the routed netlist into 5,694 transistors of the kit's cells, and ``flow/check_gates.py`` holds it in reset for 1 ns in ngspice (36 s of CPU time) and finds all 20 outputs at the reset code. The logic bench and the reset test on the routed netlist in Icarus read 0 failures and 0 unknowns. The same logic bench on a copy of the routed netlist with one and2_1 changed into an or2_1 read 248 failures.
+
+Supply with the routed logic (review cases V7 and V13)
+------------------------------------------------------
+
+The supply bench simulates the routed logic at transistor level. ``benches/logic_state.py`` traces each output of the converted netlist back through its buffers to its register and writes an initial condition on the register's slave storage node, so that the operating point starts at code 512 with its auxiliary code 25. The clock runs throughout, the power is averaged over ten cycles from 0.1 us, PD rises at 0.6 us, and the current is averaged over ten cycles. With the initial condition on both the storage node and the output stage's input, the operating point fell into gmin stepping, which failed after 15 CPU minutes at fast_hot; with the storage node alone it took about a minute with KLU and 2.3 minutes without.
+
+With the power-down window from 0.2 us after PD, as first planned, the run took 398 s of analysis at fast_hot and 310 s at tt, and read 2.743 and 2.298 mW, with 5.16 and 5.33 uA in power-down. A run to 2.3 us that wrote the supply currents showed that the current was still falling: VDDA's current falls with a time constant of about 0.7 us, from 7.2 uA at 0.2 us after PD to 0.9 uA at 1.6 us, VCCD draws 0.43 uA with the clock running, and VREFH 0.09 uA. The clock-gated logic costs almost no simulation time after PD (that run took 380 s of analysis), so the power-down window was moved to ten cycles from 1.5 us after PD, and the deck runs to 2.6 us.
+
+The clock keeps running into the clock-gate cell in power-down, because with it the logic's VCCD current is 0.43 uA at fast_hot, and the whole power-down current stays under the 2 uA of the stretch row. You need not stop CLK in power-down.
+
 Drawn arrays (review case V6)
 -----------------------------
 

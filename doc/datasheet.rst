@@ -1,0 +1,214 @@
+dac10 datasheet
+===============
+
+dac10 is a 10-bit voltage-mode R-2R DAC hard macro for SKY130. It runs from a 5 V analog supply and a 1.8 V logic supply, and it shares a 2.5 V reference and its analog ground with an ADC through 50 ohm lines on each side. A voltage-mode ladder draws a reference current that depends on the code, and any shared wire would turn that current into INL. dac10 keeps the current in both reference lines constant instead. A 6-bit auxiliary resistor DAC, built from the ladder's own 40 kohm unit, draws the complement of the ladder's current. Its code is computed by the macro's logic from the main code and loaded on the same CLK edge, so the ladder and the auxiliary DAC switch together. A two-stage Miller buffer with a PMOS input pair drives OUT into 10 kohm in parallel with 50 pF, and a beta-multiplier bias with start-up feeds it.
+
+Block diagram
+-------------
+
+::
+
+   D[9:0], CLK, RST_N        VCCD                              VDDA
+   ------------------> +------------+  T[7:1] B[6:0]  +--------------+   +--------------------+
+   PD ---------------->| dac10_ctrl |---------------->| dac10_ls x20 |-->| dac10_switch x21   |
+                       | (logic)    |  A[5:0]         |              |   | ladder 15, aux 6   |
+                       +------------+---------------->|              |   +--------------------+
+   PD ------------------------------------------------> dac10_ls x1 --> PD5 to bias, buffer, switches
+                                                       dac10_hold ----> HOLD to every switch
+                                                                            |          |
+   VREFH o--50 ohm line--*(star)--+---------------------+-------------------+          |
+                                  | dac10_ladder_r 37 R | dac10_aux_r 63 R                |
+   VREFL o--50 ohm line--*(star)--+---------------------+-----------------------------------+
+                                    | LOUT (10 kohm source)
+                                    v
+                             +--------------+               +------------+
+                             | dac10_buffer |---> OUT ----> | 10 kohm || |
+                             +--------------+               | 50 pF      |
+                                    ^ IBIAS                 +------------+
+                             +--------------+
+                             | dac10_bias   |
+                             +--------------+
+
+The ladder has a 3-bit thermometer segment of seven 2R legs and a 7-bit binary R-2R section. Every leg has its own switch to VREFH or VREFL, level-shifted from the VCCD logic. Both resistor arrays are drawn as interdigitated units with dummies. A supply-good detector (dac10_hold) holds every leg switch off while VDDA ramps.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VDDA, VSSA
+     - supply
+     - 4.5 to 5.5 V, 0 V
+     - analog supply and ground (substrate)
+   * - VCCD
+     - supply
+     - 1.62 to 1.95 V
+     - logic and level-shifter input supply
+   * - VREFH, VREFL
+     - input
+     - 2.5 V, 0 V
+     - shared reference and its analog ground, each reached through a 50 ohm line
+   * - D[9:0]
+     - input
+     - VCCD
+     - code, loaded on the rising edge of CLK
+   * - CLK
+     - input
+     - VCCD
+     - update clock, 20 MHz
+   * - RST_N
+     - input
+     - VCCD
+     - reset, active low, asynchronous
+   * - PD
+     - input
+     - VCCD
+     - power-down, active high, asynchronous
+   * - OUT
+     - output
+     - 0 to 2.5 V
+     - buffered output, high impedance in power-down
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VDDA
+     - 4.5
+     - 5.0
+     - 5.5
+     - V
+   * - VCCD
+     - 1.62
+     - 1.8
+     - 1.95
+     - V
+   * - VREFH against VREFL
+     -
+     - 2.5
+     -
+     - V
+   * - Resistance of each reference line
+     -
+     - 50
+     -
+     - ohm
+   * - Temperature
+     - -40
+     - 27
+     - 105
+     - C
+   * - CLK frequency
+     -
+     - 20
+     -
+     - MHz
+   * - Load on OUT
+     -
+     - 10 kohm in parallel with 50 pF
+     -
+     -
+
+Every figure was simulated at three corners: tt (5.0 V, 27 C, VCCD 1.8 V), slow_cold (ss, 4.5 V, -40 C, resistors and capacitors high, VCCD 1.62 V) and fast_hot (ff, 5.5 V, 105 C, resistors and capacitors low, VCCD 1.95 V). Each block's shortest bench was also run once at seven crossings of these ranges, which are listed in the recorded runs under Crossings.
+
+Connecting the reference
+------------------------
+
+Connect VREFH to the shared 2.5 V reference and VREFL to its analog ground. The macro expects about 50 ohm in each line, as the benches model them. Both lines enter the macro at a star point, and the ladder and the auxiliary DAC each branch from there. The compensation holds the current in each line at 1.771 VREFH/R whatever the code, which is 110.7 uA with the nominal 40 kohm unit and 99 to 123 uA over the corners. The drop across each line is then constant, so it shows up as an offset and gain error of a few millivolts and not as INL. VREFL sits about 5.5 mV above the far ground at tt, and OUT at code 0 follows it.
+
+Because the load is constant from reset on, the ADC that shares the reference sees no change in its reference level when you change the code. The compensation cancels static current only. Each update still moves charge through both lines, and the peak line current of an update reaches about 1 mA (see line_current_peak in the results). If the ADC samples its reference while the DAC updates, decouple the reference at its source or schedule conversions away from CLK edges that change the code. In power-down every leg is parked at VREFL, so the macro draws no current from VREFH, and the line load steps by the full constant load when PD changes.
+
+The reference may be present before VDDA rises. While VDDA is below its release threshold (at most 4.42 V over the corners and crossings), dac10_hold keeps both sides of every leg switch off, so the ramp does not short the shared reference through the legs.
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - Behaviour
+   * - CLK
+     - The code on D[9:0] and its auxiliary code are loaded together on the rising edge, at up to 20 MHz (50 ns period). OUT settles within the settling time of the results, counted from that edge.
+   * - D[9:0]
+     - Must be stable around the rising CLK edge. The benches change D 25 ns before the edge through 100 ohm with 1 ns edges. The setup and hold slack of the routed logic are given by the flow rows of the results.
+   * - RST_N
+     - Low loads code 0 with its auxiliary code 57, so both reference lines carry their constant load from reset on. The benches release RST_N two CLK periods before the first update.
+   * - PD
+     - High parks every leg at VREFL, stops the bias and the buffer, leaves OUT at high impedance and stops the logic's clock through a clock-gate cell. The registers keep their code. After PD falls, OUT returns to the held code within 5 us (the wake rows).
+
+CLK may keep running in power-down. The clock-gate cell stops the registers, and its own clock pin and the logic's leakage draw 0.43 uA from VCCD at fast_hot with CLK at 20 MHz, in the supply bench's run with the routed logic at transistor level (recorded runs, Supply with the routed logic). After PD rises, the VDDA current falls with a time constant of about 0.7 us, so the power-down current is measured from 1.5 us after PD. The current with CLK stopped was not simulated.
+
+Results
+-------
+
+The table gives every row of the sign-off configurations, with its limit and its value at each corner. A mismatch row gives the worst of its fixed-seed samples at tt. The source says what was simulated:
+
+* extracted arrays: the whole macro with both resistor arrays extracted from their layouts with their wiring capacitance, and every other block from its schematic with estimated wire loads,
+* schematic: every block from its schematic,
+* array, RC extraction: one array alone, extracted with its wire resistance,
+* model: the real-number model, with parameters from block runs at the same corner,
+* RTL in Icarus, routed netlist in Icarus: the logic's self-checking bench and reset test,
+* routed logic, OpenROAD reports: timing and routing checks of the placed and routed logic.
+
+A stretch row is a goal beyond the specification and gates nothing. A row marked open stands on the list of open items.
+
+.. include:: datasheet_table.rst
+
+The table and the linearity, current, settling and wake plots come from the sign-off runs kept in a development checkout. Its dac10 run was made on the schematic arrays from a work tree that matches no single commit, and the two array runs match the present arrays. The loop plot comes from a run of the loop bench alone at tt on the present circuit (commit 6243c00, with the loop bench writing its AC data). In the CI run of commit 60cdd46, on the extracted arrays, compensation brings the INL at tt from 0.88 LSB down to 0.039 LSB.
+
+.. figure:: dac10_linearity.png
+
+   INL and DNL against code at tt, with and without compensation (dc bench).
+
+.. figure:: dac10_iref.png
+
+   VREFH line current against code at tt, with and without compensation (dc bench).
+
+.. figure:: dac10_settle.png
+
+   OUT on the step from code 16 to 1008 and back at every corner (settle bench).
+
+.. figure:: dac10_wake.png
+
+   OUT after PD falls, at codes 1008 and 16 at every corner (wake bench).
+
+.. figure:: dac10_loop.png
+
+   Buffer loop gain and phase at codes 16, 512 and 1008 at tt, into 10 kohm and 50 pF (loop bench).
+
+.. figure:: dac10_model.png
+
+   INL of the real-number model and of the transistors at tt, compensated and uncompensated (model bench).
+
+What was not measured
+---------------------
+
+* The noise of the clocked logic and of the charge that updates move through the reference lines. The noise row is a .noise analysis at code 512, which sees only the thermal and flicker noise of the analog devices, and ngspice's devices are silent in a transient run.
+* The resistance of the straps inside the resistor arrays, in the rows of the whole macro. Those rows see the arrays' wiring capacitance only. The strap resistance is judged on each array alone (ladder_inl and aux_ratio), where it sets the arrays' INL and ratio error.
+* The wiring of the switches, level shifters, bias, buffer and hold, which are not drawn and carry estimated wire loads.
+* The supply current of the logic cells, in the power and power-down figures measured so far.
+* Mismatch away from tt, and beyond 20 samples.
+* The order in which VCCD and VDDA come up. The supply ramps were simulated with VCCD and the reference already present.
+
+What stays open
+---------------
+
+These items stand on the list of open items and are still run and printed:
+
+* Power at code 512 (4 mW at tt) and the power-down current, which wait for the synthesized logic at transistor level in the supply bench.
+* The model's agreement with the transistors (0.15 LSB), which waits for the real-number model and its bench.
+* Setup and hold slack and route violations of the logic, which wait for the OpenROAD flow.
+* The peak line current of an update, a stretch row of 1 mA, which reads 1.048 mA at fast_hot in the CI run of commit 60cdd46 after one attempt with slower gate edges.
