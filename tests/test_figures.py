@@ -17,7 +17,7 @@ RUN = "CI run of commit abc1234"
 
 
 def write_table(case, out):
-    figures.main([RUN, "--root", str(case), "--build", str(case / "build"), "--out", str(out)])
+    figures.main([RUN, "--root", str(case), "--build", str(case / "runs"), "--out", str(out)])
     return out.read_text()
 
 
@@ -71,8 +71,8 @@ def test_open_rows_follow_the_design_and_own_keys():
     assert figures.is_open(["demo*:spec:*"], "demo_array", "inl")
 
 
-@pytest.mark.parametrize("missing", ["build/demo/report.json", "build/demo/spec/values.csv", "signoff/pending",
-                                     "build/demo/netlists", "signoff/demo.limits.toml"])
+@pytest.mark.parametrize("missing", ["runs/demo/report.json", "runs/demo/spec/values.csv", "signoff/pending",
+                                     "runs/demo/netlists", "signoff/demo.limits.toml"])
 def test_a_missing_file_fails(case, tmp_path, missing):
     path = case / missing
     if path.is_dir():
@@ -86,34 +86,34 @@ def test_a_missing_file_fails(case, tmp_path, missing):
 
 
 def test_a_garbled_value_fails(case, tmp_path):
-    values = case / "build/demo/spec/values.csv"
+    values = case / "runs/demo/spec/values.csv"
     values.write_text(values.read_text().replace("inl,slow,0.5,", "inl,slow,half,"))
     with pytest.raises(SystemExit, match="not a number"):
         write_table(case, tmp_path / "table.rst")
 
 
 def test_a_garbled_report_fails(case, tmp_path):
-    (case / "build/demo/report.json").write_text('{"verdict": "PASS", "checks": {}}')
+    (case / "runs/demo/report.json").write_text('{"verdict": "PASS", "checks": {}}')
     with pytest.raises(SystemExit, match="not a sign-off report"):
         write_table(case, tmp_path / "table.rst")
 
 
 def test_a_report_that_disagrees_with_the_values_fails(case, tmp_path):
-    report = case / "build/demo/report.json"
+    report = case / "runs/demo/report.json"
     report.write_text(report.read_text().replace('"name": "inl", "status": "fail"', '"name": "inl", "status": "pass"'))
     with pytest.raises(SystemExit, match="row inl is missed"):
         write_table(case, tmp_path / "table.rst")
 
 
 def test_a_row_that_the_report_lacks_fails(case, tmp_path):
-    report = case / "build/demo/report.json"
+    report = case / "runs/demo/report.json"
     report.write_text(report.read_text().replace('"name": "stability"', '"name": "stable"'))
     with pytest.raises(SystemExit, match="no item for row stability"):
         write_table(case, tmp_path / "table.rst")
 
 
 def test_too_few_samples_are_not_measured(case, tmp_path):
-    values = case / "build/demo/spec/values.csv"
+    values = case / "runs/demo/spec/values.csv"
     values.write_text(values.read_text().replace("dnl_mismatch,tt sample 3,0.2,LSB,schematic\n", ""))
     with pytest.raises(SystemExit, match="dnl_mismatch is not measured"):
         write_table(case, tmp_path / "table.rst")
