@@ -167,7 +167,7 @@ A stretch row is a goal beyond the specification and gates nothing. A row marked
 
 .. include:: datasheet_table.rst
 
-The table and the linearity, current, settling and wake plots come from the sign-off runs kept in a development checkout. Its dac10 run was made on the schematic arrays from a work tree that matches no single commit, and the two array runs match the present arrays. The loop plot comes from a run of the loop bench alone at tt on the present circuit (commit 6243c00, with the loop bench writing its AC data). In the CI run of commit 60cdd46, on the extracted arrays, compensation brings the INL at tt from 0.88 LSB down to 0.039 LSB.
+The table and every plot except the array layouts come from the CI run of commit a6445d7, which ended SIGNOFF PASS on the macro and on both arrays. Compensation brings the INL at tt from 0.88 LSB down to 0.039 LSB in that run.
 
 .. figure:: dac10_linearity.png
 
@@ -199,16 +199,11 @@ What was not measured
 * The noise of the clocked logic and of the charge that updates move through the reference lines. The noise row is a .noise analysis at code 512, which sees only the thermal and flicker noise of the analog devices, and ngspice's devices are silent in a transient run.
 * The resistance of the straps inside the resistor arrays, in the rows of the whole macro. Those rows see the arrays' wiring capacitance only. The strap resistance is judged on each array alone (ladder_inl and aux_ratio), where it sets the arrays' INL and ratio error.
 * The wiring of the switches, level shifters, bias, buffer and hold, which are not drawn and carry estimated wire loads.
-* The supply current of the logic cells, in the power and power-down figures measured so far.
-* Mismatch away from tt, and beyond 20 samples.
+* The power-down current with CLK stopped.
+* Mismatch of the transistors away from tt, and beyond 20 samples. The resistors' mismatch over 1,000 draws is recorded with the model (recorded runs, Real-number model).
 * The order in which VCCD and VDDA come up. The supply ramps were simulated with VCCD and the reference already present.
 
 What stays open
 ---------------
 
-These items stand on the list of open items and are still run and printed:
-
-* Power at code 512 (4 mW at tt) and the power-down current, which wait for the synthesized logic at transistor level in the supply bench.
-* The model's agreement with the transistors (0.15 LSB), which waits for the real-number model and its bench.
-* Setup and hold slack and route violations of the logic, which wait for the OpenROAD flow.
-* The peak line current of an update, a stretch row of 1 mA, which reads 1.048 mA at fast_hot in the CI run of commit 60cdd46 after one attempt with slower gate edges.
+One item stands on the list of open items and is still run and printed: the peak line current of an update, a stretch row of 1 mA of the project's own, which reads 1.048 mA at fast_hot in the CI run of commit a6445d7 after three attempts on the gate-driver lengths (design failure notes). It gates nothing. Every other row is met in that run.

@@ -19,7 +19,7 @@ import stimulus  # noqa: E402
 CORNERS = ("tt", "slow_cold", "fast_hot")
 LOOP_CODES = (16, 512, 1008)
 SIZE = (6.0, 3.0)
-DPI = 100
+DPI = 90
 LARGEST_PNG = 60_000
 
 

@@ -6,6 +6,10 @@ These runs were made once, outside CI unless the section says otherwise, with th
 CI run of this landing
 ----------------------
 
+The ``.ci/run`` of commit a6445d7 on a fresh clone, with an empty HOME, a copy of the shared folder beside it and nothing else running on the machine, exited 0. It ended SIGNOFF PASS on dac10, with all four planted faults caught (up_pmos_half_width among them, on the switch_matching row), and SIGNOFF PASS on dac10_ladder_r, with the layout fault caught, and on dac10_aux_r. 155 tests passed. ``make check`` took 2,940 s of wall time on 8 cores (``nproc``), including the build's flow run, and the script and its children used 329 CPU minutes (324.5 user and 4.7 system, from ``times`` at its end). The CPU time is over the plan's 240 minutes, and the wall time stays under 60 minutes. CPU time a run: dc 774, 863 and 738 s at tt, slow_cold and fast_hot, model 495, 572 and 487 s (over its 6 minutes a corner), params 5.0 to 5.6 s, and the flow bench 209 s on 3 cores (142 s wall). Analysis time of the supply bench with the routed logic: 513 s at tt and 475 s at fast_hot. The tran bench took 724, 959 and 821 s of analysis. The only missed row is the project's stretch row on the peak line current of an update, 1.048 mA at fast_hot, which gates nothing and stands in ``signoff/pending``. The datasheet's table and plots come from this run.
+
+The runs below record earlier landings.
+
 The ``.ci/run`` of commit 60cdd46 on a fresh clone, with an empty HOME, a copy of the shared folder beside it and nothing else running on the machine, exited 0. It ended SIGNOFF OPEN on dac10, with the three planted circuit and logic faults caught, and SIGNOFF PASS on dac10_ladder_r, with the layout fault caught, and on dac10_aux_r. 71 tests passed. ``make check`` took 2,362 s of wall time on 8 cores (``nproc``), and the script and its children used 239 CPU minutes (236.1 user and 3.2 system, from ``times`` at its end). The spec runs of dac10 took 2,178 s and its fault runs 160 s, and both array configurations took about 20 s together. The dc bench's 23 runs go first, eight at a time, and the three tran runs, which start only after them, take most of the rest. Later commits change only the documents and the open items without a colon in ``signoff/pending``, which no check reads.
 
 CPU time a run: dc 622, 734 and 636 s at tt, slow_cold and fast_hot, and 334 to 423 s a mismatch sample. Analysis time a corner (tt, slow_cold, fast_hot): tran 700, 919 and 644 s, settle 115, 149 and 110 s, wake 131, 166 and 118 s, charge 162, 206 and 148 s, hold 36, 40 and 37 s, startup 19, 24 and 13 s, loop 9, 10 and 9 s, noise 12, 17 and 5 s, and supply 32 s at tt and 26 s at fast_hot. The ladder array's bench takes 2.5 s a run and the auxiliary array's 0.01 s. The tran bench misses its budget of 9 minutes a corner (10.7 to 15.3), and the dc bench misses its budgets of 10 minutes a corner (10.4 to 12.2) and 3.5 minutes a sample (5.6 to 7.1), which the CI budget of 60 minutes still holds.

@@ -27,7 +27,7 @@ dac10 is a 10-bit voltage-mode R-2R DAC hard macro for SKY130. It shares a 2.5 V
 
 ## Results
 
-Every figure below comes from the `.ci/run` of commit 60cdd46 on a fresh clone, which ran `signoff run` whole on each configuration and ended SIGNOFF OPEN on dac10 and SIGNOFF PASS on both arrays. In the rows of the macro both resistor arrays are simulated as extracted from their layouts with their wiring capacitance, and every other block is its schematic netlist with estimated wire loads (source "extracted arrays"). The rows of each array alone simulate it extracted with its wire resistance too (source "array, RC"). The corners are tt (5.0 V, 27 C), slow_cold (ss, 4.5 V, -40 C, high passives, VCCD 1.62 V) and fast_hot (ff, 5.5 V, 105 C, low passives, VCCD 1.95 V). Mismatch rows take 20 fixed-seed samples at tt.
+Every figure below comes from the `.ci/run` of commit a6445d7 on a fresh clone, which ran `signoff run` whole on each configuration and ended SIGNOFF PASS on dac10 and on both arrays. In the rows of the macro both resistor arrays are simulated as extracted from their layouts with their wiring capacitance, and every other block is its schematic netlist with estimated wire loads (source "extracted arrays"). The rows of each array alone simulate it extracted with its wire resistance too (source "array, RC"). The corners are tt (5.0 V, 27 C), slow_cold (ss, 4.5 V, -40 C, high passives, VCCD 1.62 V) and fast_hot (ff, 5.5 V, 105 C, low passives, VCCD 1.95 V). Mismatch rows take 20 fixed-seed samples at tt. The datasheet, `doc/datasheet.rst`, gives every row with its plots.
 
 | row | bench | source | limit | tt | slow_cold | fast_hot |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -51,11 +51,15 @@ Every figure below comes from the `.ci/run` of commit 60cdd46 on a fresh clone, 
 | auxiliary array ratio error under mismatch, worst of 20 (%, own row) | aux_legs | array, RC | 1 | 0.16 | | |
 | logic bench failures of 1024 codes | logic | RTL in Icarus | 0 | 0 | | |
 | unknown outputs after reset | reset | RTL in Icarus | 0 | 0 | | |
-| power at code 512 (mW) | supply | | 4 | open | | |
-| model agreement (LSB) | model | | 0.15 | open | | |
-| setup and hold slack, route violations | flow | | 0, 0, 0 | open | | |
+| logic bench and reset test on the routed netlist (own rows) | logic_routed, reset_routed | routed netlist in Icarus | 0 | 0 and 0 | | |
+| power at code 512, routed logic at transistor level (mW) | supply | extracted arrays | 4 | 2.30 | | |
+| power-down current, clock running (uA, stretch) | supply | extracted arrays | 2 | | | 1.34 |
+| model INL agreement, compensated (LSB) | model | model and extracted arrays | 0.15 | 0.0027 | 0.0025 | 0.0049 |
+| model INL agreement, uncompensated, 142 codes (LSB, own row) | model | model and extracted arrays | 0.15 | 0.0026 | 0.0023 | 0.0051 |
+| switch up-down difference, scaled to bit 6 (ohm, own row) | params | block runs | 25 | 2.17 | 9.36 | 7.28 |
+| setup and hold slack (ns), route violations | flow | routed logic, OpenROAD reports | 0, 0, 0 | 8.86, 0.16, 0 | | |
 
-Without compensation the same dc runs give 0.88 LSB of INL at tt, so the auxiliary DAC removes about 95% of the INL that the 50 ohm lines cause. The dc bench sweeps the connected core, with every block as transistors and nothing ideal between them. Against the schematic arrays (the CI run of commit a317d19), the extracted capacitance leaves every dc, settle, wake and tran figure as it was, and moves the phase margin by under 0.1 degree and the peak line current of an update by about 1%. The ramp and start-up figures moved with a fix of the hold, which released twice on some ramps (see `doc/failures.rst`). The power row waits for the synthesized logic at transistor level. With the logic core in d_cosim, the same run's supply bench reads 2.27 mW at tt and 0.81 uA in power-down at fast_hot, 1.5 us after PD rises, figures that leave out the logic's own supply current. The peak line current of an update misses its stretch row at fast_hot, and stands on the list of open items. The runs that the design reviews asked for, and the crossings that CI does not run, are recorded in `doc/runs.rst`.
+Without compensation the same dc runs give 0.88 LSB of INL at tt, so the auxiliary DAC removes about 95% of the INL that the 50 ohm lines cause. The dc bench sweeps the connected core, with every block as transistors and nothing ideal between them. Against the schematic arrays (the CI run of commit a317d19), the extracted capacitance leaves every dc, settle, wake and tran figure as it was, and moves the phase margin by under 0.1 degree and the peak line current of an update by about 1%. The supply bench simulates the routed logic at transistor level (5,694 transistors), starting with its registers at code 512, and the clock keeps running in power-down. The peak line current of an update misses its stretch row at fast_hot after three attempts (see `doc/failures.rst`), and stands on the list of open items. The runs that the design reviews asked for, and the crossings that CI does not run, are recorded in `doc/runs.rst`.
 
 ## Drawn arrays
 
@@ -84,7 +88,7 @@ After RST_N the code is 0 and the auxiliary code is 57, so the reference lines c
 
 ## Using the project
 
-You need the sign-off command `signoff`, ngspice with its XSPICE code models and Icarus Verilog's ivlng library for d_cosim, Icarus Verilog, Magic, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and the klayout module of `$PYTHON_EXE`, which renders the layout images. `signoff` is the project's sign-off. It prints its verdict on its last line, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list of open items in `signoff/pending`.
+You need the sign-off command `signoff`, ngspice with its XSPICE code models and Icarus Verilog's ivlng library for d_cosim, Icarus Verilog, Magic, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, KLayout, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy, matplotlib and pytest, and the klayout module of `$PYTHON_EXE`, which renders the layout images. `signoff` is the project's sign-off. It prints its verdict on its last line, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list of open items in `signoff/pending`.
 
 | command | what it does |
 | --- | --- |
@@ -93,6 +97,11 @@ You need the sign-off command `signoff`, ngspice with its XSPICE code models and
 | `make layout` | draws both resistor arrays with Magic into `build/layout/CELL.gds`, prints the length and resistance of every strap, and renders a small image of each array into `build/layout/CELL.png` |
 | `make layout-png` | copies the two images into `doc/`, where they are committed |
 | `make crossings` | runs each block's shortest bench once at the crossings that CI does not run |
+| `make flow` | takes dac10_ctrl through the kit's OpenROAD flow into `build/flow` (the build does this once, and the flow bench again in its own folder) |
+| `make gate-netlist` | converts the routed netlist into the SPICE subcircuit that the supply bench simulates, and checks it in reset |
+| `make model-mismatch` | sweeps the real-number model over 1,000 resistor draws in each of two mismatch samples |
+| `make model-iref` | steps the model's reference current through every pair of codes (`CORNER=tt` by default) |
+| `make datasheet RUN="..."` | writes the datasheet's table and plots from the sign-off runs in `build/signoff`, naming the run |
 
 CI runs `.ci/run`, which installs what it needs and calls `make check`.
 
@@ -103,11 +112,13 @@ CI runs `.ci/run`, which installs what it needs and calls `make check`.
 | `cells/` | one SPICE subcircuit a file: the leaf cells dac10_ladder_r, dac10_aux_r, dac10_switch, dac10_ls, dac10_hold, dac10_buffer and dac10_bias, and the parents dac10_ladder, dac10_auxdac, dac10_array, dac10_core and dac10 |
 | `layout/` | the Magic scripts that draw dac10_ladder_r and dac10_aux_r, and the script that draws their images |
 | `rtl/` | dac10_ctrl, the compensation logic |
+| `model/` | the real-number model dac10_model, which instantiates dac10_ctrl, and its runs |
+| `flow/` | the OpenROAD flow configuration and script of dac10_ctrl, and the converter of its routed netlist |
 | `tb/` | the logic's self-checking bench, its reset test, its truth table and the d_cosim wrapper |
 | `benches/` | the ngspice decks and command benches, named as the figures of the specification name them, and the measurement code |
-| `signoff/` | the configuration of the macro, one for each drawn array with their shared corners, the locked limits, the list of open items and the configuration of the crossings |
+| `signoff/` | the configuration of the macro, one for each drawn array with their shared corners, the locked limits, the list of open items, the configuration of the crossings and that of the model's records |
 | `tests/` | tests of the measurement code, and the planted faults |
-| `doc/` | the design review, notes on design failures, recorded runs and the layout images |
+| `doc/` | the datasheet and its scripts, the design review, notes on design failures, recorded runs, the plots and the layout images |
 
 ## Open items
 
