@@ -63,7 +63,7 @@ Supply with the routed logic (review cases V7 and V13)
 
 The supply bench simulates the routed logic at transistor level. ``benches/logic_state.py`` traces each output of the converted netlist back through its buffers to its register and writes an initial condition on the register's slave storage node, so that the operating point starts at code 512 with its auxiliary code 25. The clock runs throughout, the power is averaged over ten cycles from 0.1 us, PD rises at 0.6 us, and the current is averaged over ten cycles. With the initial condition on both the storage node and the output stage's input, the operating point fell into gmin stepping, which failed after 15 CPU minutes at fast_hot; with the storage node alone it took about a minute with KLU and 2.3 minutes without.
 
-With the power-down window from 0.2 us after PD, as first planned, the run took 398 s of analysis at fast_hot and 310 s at tt, and read 2.743 and 2.298 mW, with 5.16 and 5.33 uA in power-down. A run to 2.3 us that wrote the supply currents showed that the current was still falling: VDDA's current falls with a time constant of about 0.7 us, from 7.2 uA at 0.2 us after PD to 0.9 uA at 1.6 us, VCCD draws 0.43 uA with the clock running, and VREFH 0.09 uA. The clock-gated logic costs almost no simulation time after PD (that run took 380 s of analysis), so the power-down window was moved to ten cycles from 1.5 us after PD, and the deck runs to 2.6 us.
+With the power-down window from 0.2 us after PD, as first planned, the run took 398 s of analysis at fast_hot and 310 s at tt, and read 2.743 and 2.298 mW, with 5.16 and 5.33 uA in power-down. A run to 2.3 us that wrote the supply currents showed that the current was still falling: VDDA's current falls with a time constant of about 0.7 us, from 7.2 uA at 0.2 us after PD to 0.9 uA at 1.6 us, VCCD draws 0.43 uA with the clock running, and VREFH 0.09 uA. The clock-gated logic costs almost no simulation time after PD (that run took 380 s of analysis), so the power-down window was moved to ten cycles from 1.5 us after PD, and the deck runs to 2.6 us. Run alone at fast_hot it took 377 s of analysis and read 2.743 mW and 1.344 uA. In the CI run of commit a6445d7 it read 2.298 mW at tt and 1.344 uA at fast_hot, in 513 and 475 s of analysis.
 
 The clock keeps running into the clock-gate cell in power-down, because with it the logic's VCCD current is 0.43 uA at fast_hot, and the whole power-down current stays under the 2 uA of the stretch row. You need not stop CLK in power-down.
 
