@@ -106,3 +106,8 @@ The first connected bench set nodesets on six buffer nodes from an operating poi
 The bench then swept in ranges of 128 codes, every point of a range started from nodesets on every buffer and hold node of an operating point at the range's centre, which the run of the range before computed from its own nodesets. In the 20 mismatch samples of a sign-off run at tt the sweeps converged at about 37 Newton iterations a point, but the operating point at the next centre, 128 codes from its nodesets, fell into gmin stepping in up to 4 ranges of a sample. A split run of one such range at slow_cold in 16 sweeps of 16 codes had no point in gmin stepping. The ranges are now 64 codes wide, and in the CI run of a317d19 no such operating point and at most 3 points of a run needed gmin stepping. More nodesets cost time at every iteration of the initial phase, KLU sent the operating points into gmin and source stepping, and device bypass was slower.
 
 At the crossings ss, 105 C, 4.5 V and ff, 105 C, 4.5 V every point of a range fell into gmin stepping, the code at the range's centre too, and the two sweeps were stopped after three ranges. Nodesets on the bias's eight nodes, from the same operating point, removed the gmin stepping there (a probe of eight codes at ss, 105 C, 4.5 V: 3.3 s against 29 s), so the bench now sets the buffer, bias and hold nodes.
+
+Operating point of the routed logic
+-----------------------------------
+
+The supply bench's first deck with the routed logic at transistor level held two nodes of every register in its operating point, the slave storage node and the input of the output stage. At fast_hot the operating point fell into dynamic gmin stepping, which failed, and true gmin stepping was still running after 15 CPU minutes, when the run was stopped. The output stage's input is set by the storage node through a gate, so holding both gave the solver two sources that it had to reconcile. The fix holds the storage node alone, which the slave latch keeps while CLK is low. The operating point then took about a minute with KLU and 2.3 minutes without (recorded runs, Supply with the routed logic).

@@ -56,14 +56,14 @@ The planted fault up_pmos_half_width draws the up PMOS of every switch at half w
 Hardened logic
 --------------
 
-``make flow`` takes dac10_ctrl through the kit's OpenROAD flow at 20 MHz on 3 cores in 126 s of wall time and 203 s of CPU time: 603 logic cells of 79 kinds (with the clock-gate cell kept), 143 tap cells and 1,097 fill cells. The worst setup slack of both corners is 8.86 ns (slow corner, code[1] to aux[4]), the worst hold slack 0.16 ns (fast corner, the aux[1] register to its output), and there are no detailed-route DRC, antenna or unrouted-net violations. Four runs gave the same figures. ``flow/cdl_to_spice.py`` converts the routed netlist into 5,694 transistors of the kit's cells, and ``flow/check_gates.py`` holds it in reset for 1 ns in ngspice (36 s of CPU time) and finds all 20 outputs at the reset code. The logic bench and the reset test on the routed netlist in Icarus read 0 failures and 0 unknowns. The same logic bench on a copy of the routed netlist with one and2_1 changed into an or2_1 read 248 failures.
+``make flow`` (the flow files of commit 1d1ce6d, run before that commit) takes dac10_ctrl through the kit's OpenROAD flow at 20 MHz on 3 cores in 126 s of wall time and 203 s of CPU time: 603 logic cells of 79 kinds (with the clock-gate cell kept), 143 tap cells and 1,097 fill cells. The worst setup slack of both corners is 8.86 ns (slow corner, code[1] to aux[4]), the worst hold slack 0.16 ns (fast corner, the aux[1] register to its output), and there are no detailed-route DRC, antenna or unrouted-net violations. Four runs gave the same figures, and so did the flow bench in the CI run of commit a6445d7. ``flow/cdl_to_spice.py`` converts the routed netlist into 5,694 transistors of the kit's cells, and ``flow/check_gates.py`` holds it in reset for 1 ns in ngspice (36 s of CPU time) and finds all 20 outputs at the reset code. The logic bench and the reset test on the routed netlist in Icarus read 0 failures and 0 unknowns. The same logic bench on a copy of the routed netlist with one and2_1 changed into an or2_1 read 248 failures.
 
 Supply with the routed logic (review cases V7 and V13)
 ------------------------------------------------------
 
 The supply bench simulates the routed logic at transistor level. ``benches/logic_state.py`` traces each output of the converted netlist back through its buffers to its register and writes an initial condition on the register's slave storage node, so that the operating point starts at code 512 with its auxiliary code 25. The clock runs throughout, the power is averaged over ten cycles from 0.1 us, PD rises at 0.6 us, and the current is averaged over ten cycles. With the initial condition on both the storage node and the output stage's input, the operating point fell into gmin stepping, which failed after 15 CPU minutes at fast_hot; with the storage node alone it took about a minute with KLU and 2.3 minutes without.
 
-With the power-down window from 0.2 us after PD, as first planned, the run took 398 s of analysis at fast_hot and 310 s at tt, and read 2.743 and 2.298 mW, with 5.16 and 5.33 uA in power-down. A run to 2.3 us that wrote the supply currents showed that the current was still falling: VDDA's current falls with a time constant of about 0.7 us, from 7.2 uA at 0.2 us after PD to 0.9 uA at 1.6 us, VCCD draws 0.43 uA with the clock running, and VREFH 0.09 uA. The clock-gated logic costs almost no simulation time after PD (that run took 380 s of analysis), so the power-down window was moved to ten cycles from 1.5 us after PD, and the deck runs to 2.6 us. Run alone at fast_hot it took 377 s of analysis and read 2.743 mW and 1.344 uA. In the CI run of commit a6445d7 it read 2.298 mW at tt and 1.344 uA at fast_hot, in 513 and 475 s of analysis.
+With the power-down window from 0.2 us after PD, as first planned, the run took 398 s of analysis at fast_hot and 310 s at tt, and read 2.743 and 2.298 mW, with 5.16 and 5.33 uA in power-down. A run to 2.3 us that wrote the supply currents showed that the current was still falling: VDDA's current falls with a time constant of about 0.7 us, from 7.2 uA at 0.2 us after PD to 0.9 uA at 1.6 us, VCCD draws 0.43 uA with the clock running, and VREFH 0.09 uA. The clock-gated logic costs almost no simulation time after PD (that run took 380 s of analysis), so the power-down window was moved to ten cycles from 1.5 us after PD, and the deck runs to 2.6 us. Run alone at fast_hot (the deck of commit 29feb6f) it took 377 s of analysis and read 2.743 mW and 1.344 uA. In the CI run of commit a6445d7 it read 2.298 mW at tt and 1.344 uA at fast_hot, in 513 and 475 s of analysis.
 
 The clock keeps running into the clock-gate cell in power-down, because with it the logic's VCCD current is 0.43 uA at fast_hot, and the whole power-down current stays under the 2 uA of the stretch row. You need not stop CLK in power-down.
 
