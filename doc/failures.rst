@@ -110,4 +110,4 @@ At the crossings ss, 105 C, 4.5 V and ff, 105 C, 4.5 V every point of a range fe
 Operating point of the routed logic
 -----------------------------------
 
-The supply bench's first deck with the routed logic at transistor level held two nodes of every register in its operating point, the slave storage node and the input of the output stage. At fast_hot the operating point fell into dynamic gmin stepping, which failed, and true gmin stepping was still running after 15 CPU minutes, when the run was stopped. The output stage's input is set by the storage node through a gate, so holding both gave the solver two sources that it had to reconcile. The fix holds the storage node alone, which the slave latch keeps while CLK is low. The operating point then took about a minute with KLU and 2.3 minutes without (recorded runs, Supply with the routed logic).
+The supply bench's first deck with the routed logic at transistor level held two nodes of every register in its operating point, the slave storage node and the input of the output stage. At fast_hot the operating point fell into dynamic gmin stepping, which failed, and true gmin stepping was still running after 15 CPU minutes, when the run was stopped. Why the solver failed with both nodes held was not traced. The output stage's input follows the storage node through a gate, so holding it adds nothing, and the fix holds the storage node alone, which the slave latch keeps while CLK is low. The operating point then took about a minute with KLU and 2.3 minutes without (recorded runs, Supply with the routed logic).
