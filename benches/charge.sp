@@ -23,6 +23,12 @@ xdut out vrefh vrefl d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 clk rst_n pd vccd vdda 0 dac1
 rload out 0 10k
 cload out 0 50p
 
+* Start the buffer's mirror and driver gates near their operating levels. From a
+* cold start its cascoded PMOS mirror needs gmin stepping, which fails at slow_cold
+* with the shifters and the hold in the matrix, and the operating point then comes
+* from ngspice's transient fallback.
+.nodeset v(xdut.xcore.xbuffer.mirror)={vdd-1.35} v(xdut.xcore.xbuffer.drive)={vdd-0.85}
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -80,7 +80,16 @@ def code_lines(aux_codes, start):
     ]
 
 
+# Start the first operating point from the buffer's mirror and driver gates near their levels.
+# From a cold start the buffer's cascoded PMOS mirror needs gmin stepping, which fails at
+# slow_cold with the shifters and the hold in the matrix, and ngspice then falls back to a
+# transient operating point.
+COLD_START = [".nodeset v(xcore.xbuffer.mirror)={vdd-1.35} v(xcore.xbuffer.drive)={vdd-0.85}"]
+
+
 def nodesets(solution):
+    if not solution:
+        return COLD_START
     return [f".nodeset v({node})={volts:.9g}" for node, volts in solution.items()]
 
 

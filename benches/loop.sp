@@ -27,6 +27,12 @@ cwire_ibias ibias 0 50f
 rload out 0 10k
 cload out 0 50p
 
+* Start the buffer's mirror and driver gates near their operating levels. From a
+* cold start its cascoded PMOS mirror needs gmin stepping, which fails at slow_cold
+* with the shifters and the hold in the matrix, and the operating point then comes
+* from ngspice's transient fallback.
+.nodeset v(xbuffer.mirror)={vdd-1.35} v(xbuffer.drive)={vdd-0.85}
+
 .control
 set num_threads=1
 

@@ -24,6 +24,12 @@ xdut out vrefh vrefl pd t1 t2 t3 t4 t5 t6 t7 b0 b1 b2 b3 b4 b5 b6 a0 a1 a2 a3 a4
 rload out 0 10k
 cload out 0 50p
 
+* Start the buffer's mirror and driver gates near their operating levels. From a
+* cold start its cascoded PMOS mirror needs gmin stepping, which fails at slow_cold
+* with the shifters and the hold in the matrix, and the operating point then comes
+* from ngspice's transient fallback.
+.nodeset v(xdut.xbuffer.mirror)={vdd-1.35} v(xdut.xbuffer.drive)={vdd-0.85}
+
 .control
 set num_threads=1
 op
