@@ -30,6 +30,16 @@ LINE_TOLERANCE = 0.30
 AUX_LEGS = 6
 AUX_TOTAL = 63 / 32 * measure.VREF / 40e3
 
+SEQUENCE_SHIFTERS = 21
+SEQUENCE_COLUMNS = 6 + 2 * SEQUENCE_SHIFTERS
+# Average each level over its last 5 us, which starts 15 us after VDDA's ramp
+# and at least 5 us after each VCCD edge or ramp. The hold's nanoampere nodes
+# are still settling after VDDA's ramp, and VDDA's current falls from 0.27 uA
+# to 0.13 uA over the first 5 us at tt. The VCCD edges move it by a few
+# nanoamperes only.
+SEQUENCE_WINDOW = 5e-6
+SEQUENCE_OUT_WINDOW = (3.5e-6, 4.5e-6)
+
 
 def waveform(name, columns=2):
     table = measure.read_columns(Path(os.environ.get("SIGNOFF_DIR", ".")) / name, columns)
@@ -145,8 +155,33 @@ def hold_alive(times, supply, hold, current, name, ramp_end, rest_end, loaded):
         check_line_load(-current[end], f"VREFH at the top of {name}")
 
 
+def release_level(times, supply, hold, start, end):
+    """VDDA at which the hold first falls below half of VDDA, after VDDA has passed 2 V, from start to end."""
+    times = np.asarray(times, dtype=float)
+    supply = np.asarray(supply, dtype=float)
+    hold = np.asarray(hold, dtype=float)
+    inside = np.nonzero((times >= start) & (times <= end))[0]
+    if inside.size < 2:
+        raise measure.MeasureError(f"no samples from {start * 1e6:.2f} to {end * 1e6:.2f} us")
+    armed = inside[supply[inside] >= HOLD_ASSERTED_AT]
+    if not armed.size:
+        raise measure.MeasureError(f"VDDA never reaches {HOLD_ASSERTED_AT} V from {start * 1e6:.2f} to {end * 1e6:.2f} us")
+    if hold[armed[0]] < 0.5 * supply[armed[0]]:
+        raise measure.DeadCircuit(f"the hold is not asserted at {supply[armed[0]]:.2f} V of VDDA")
+    released = armed[hold[armed] < 0.5 * supply[armed]]
+    if not released.size:
+        raise measure.DeadCircuit(f"the hold never releases up to {supply[armed[-1]]:.2f} V of VDDA")
+    after = released[0]
+    before = after - 1
+    # Interpolate the crossing of hold through half of VDDA
+    margin_before = hold[before] - 0.5 * supply[before]
+    margin_after = hold[after] - 0.5 * supply[after]
+    fraction = margin_before / (margin_before - margin_after)
+    return float(supply[before] + fraction * (supply[after] - supply[before]))
+
+
 def hold():
-    peaks = []
+    peaks, release = [], None
     for run in ("pd_low", "pd_high"):
         times, values = waveform(f"hold_{run}.txt", 5)
         supply, held, high, low = values.T
@@ -155,11 +190,14 @@ def hold():
                 raise measure.MeasureError(f"the run with {run.replace('_', ' ')} ends before {name} does")
             if name.startswith("rise"):
                 hold_alive(times, supply, held, high, name, ramp_end, rest_end, run == "pd_low")
+            if run == "pd_low" and name == "rise_1ms":
+                release = release_level(times, supply, held, start, ramp_end)
             peak_high, peak_low = line_peak(times, high, start, rest_end), line_peak(times, low, start, rest_end)
             print(f"hold: {name} with {run.replace('_', ' ')}: peak {peak_high * 1e3:.3f} mA in VREFH "
                   f"and {peak_low * 1e3:.3f} mA in VREFL")
             peaks += [peak_high, peak_low]
     print(f"peak_ma = {measure.worst(*peaks) * 1e3:.4f}")
+    print(f"release_v = {measure.worst(release):.4f}")
 
 
 def charge():
@@ -206,9 +244,94 @@ def aux_legs():
     print(f"ratio_error_pct = {float(np.max(np.abs(errors))):.6g}")
 
 
+def settled_level(times, values, start, end):
+    """Time average of a waveform from start to end."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.size < 2 or np.any(np.diff(times) <= 0):
+        raise measure.MeasureError("the waveform is empty or out of order")
+    if end <= start or times[0] > start or times[-1] < end:
+        raise measure.MeasureError(f"the waveform covers {times[0]:.3g} to {times[-1]:.3g} s, not {start:.3g} to {end:.3g} s")
+    inside = (times > start) & (times < end)
+    grid = np.concatenate(([start], times[inside], [end]))
+    return float(np.trapezoid(np.interp(grid, times, values), grid) / (end - start))
+
+
+def band_excursion(times, current, start, end, before, after):
+    """Largest distance of a current from the band between its settled levels before and after, from start to end."""
+    times = np.asarray(times, dtype=float)
+    current = np.asarray(current, dtype=float)
+    inside = (times >= start) & (times <= end)
+    if times.size < 2 or np.count_nonzero(inside) < 2:
+        raise measure.MeasureError(f"no samples from {start * 1e6:.2f} to {end * 1e6:.2f} us")
+    low, high = min(before, after), max(before, after)
+    values = current[inside]
+    return float(max(np.max(values - high), np.max(low - values), 0.0))
+
+
+def rail_distance_pct(levels, supply):
+    """Distance of each level from the nearer rail, in percent of the supply."""
+    levels = np.asarray(levels, dtype=float)
+    if supply <= 0:
+        raise measure.MeasureError(f"the supply is at {supply:.3f} V")
+    return 100.0 * np.minimum(np.abs(levels), np.abs(supply - levels)) / supply
+
+
+def sequence():
+    times, values = waveform("sequence_out.txt", SEQUENCE_COLUMNS + 1)
+    vccd, supply = values[:, 0], values[:, 1]
+    # Each source's current is negative while it delivers
+    drawn = -(values[:, 2] + values[:, 3])
+    lines = {"VREFH": -values[:, 3], "VREFL": values[:, 4]}
+    out, shifters = values[:, 5], values[:, 6:]
+    if times[-1] < stimulus.sequence_end() - 1e-9:
+        raise measure.MeasureError(f"the run ends at {times[-1] * 1e6:.2f} us, before the update has settled")
+
+    # Check the update after reset first, or the circuit is dead
+    update, code = stimulus.sequence_update()
+    final = settled_level(times, out, update + SEQUENCE_OUT_WINDOW[0], update + SEQUENCE_OUT_WINDOW[1])
+    if abs(final - measure.level(code)) > measure.FINAL_TOLERANCE:
+        raise measure.DeadCircuit(f"code {code} settled at {final:.4f} V after reset, not within 20 mV of {measure.level(code):.4f} V")
+    release = stimulus.sequence_release()
+    reset_line = settled_level(times, lines["VREFH"], release - SEQUENCE_WINDOW, release)
+    check_line_load(reset_line, "VREFH after reset")
+
+    # Average VDDA and VREFH current at every low VCCD level, and at 0 V again after the fall
+    windows = [(level, end - SEQUENCE_WINDOW, end) for level, _, end in stimulus.sequence_levels()]
+    _, _, _, fall_end, _, _ = stimulus.sequence_ramps()[1]
+    windows.append((0.0, fall_end - SEQUENCE_WINDOW, fall_end))
+    absent = []
+    for level, start, end in windows:
+        absent.append(settled_level(times, drawn, start, end))
+        print(f"sequence: VCCD at {level:.2f} V: {absent[-1] * 1e6:.3f} uA from VDDA and VREFH, "
+              f"VCCD read {settled_level(times, vccd, start, end):.3f} V")
+
+    # Peak line current on each ramp, outside its settled levels
+    peaks = []
+    for name, start, ramp_end, rest_end, _, _ in stimulus.sequence_ramps():
+        for line, current in lines.items():
+            before = settled_level(times, current, start - SEQUENCE_WINDOW, start)
+            after = settled_level(times, current, rest_end - SEQUENCE_WINDOW, rest_end)
+            peaks.append(band_excursion(times, current, start, rest_end, before, after))
+            print(f"sequence: ramp {name.replace('_', ' ')}: {line} from {before * 1e6:.1f} to {after * 1e6:.1f} uA, "
+                  f"peak {peaks[-1] * 1e3:.4f} mA outside")
+
+    # Report where PD5 and the shifters sit with VCCD at 0 V
+    _, start, end = windows[0]
+    top = settled_level(times, supply, start, end)
+    latched = [settled_level(times, shifters[:, index], start, end) for index in range(shifters.shape[1])]
+    print(f"sequence: with VCCD at 0 V, PD5 at {latched[0]:.3f} V and PD5B at {latched[1]:.3f} V of {top:.3f} V")
+
+    print(f"absent_ua = {measure.worst(*absent) * 1e6:.4f}")
+    print(f"ramp_peak_ma = {measure.worst(*peaks) * 1e3:.4f}")
+    print(f"reset_line_ua = {reset_line * 1e6:.3f}")
+    print(f"pd5_absent_v = {latched[0]:.4f}")
+    print(f"shifter_rail_pct = {float(np.max(rail_distance_pct(latched, top))):.4f}")
+
+
 if __name__ == "__main__":
     benches = {"tran": tran, "settle": settle, "wake": wake, "startup": startup, "hold": hold, "charge": charge,
-               "ladder_network": ladder_network, "aux_legs": aux_legs}
+               "ladder_network": ladder_network, "aux_legs": aux_legs, "sequence": sequence}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         sys.exit(f"usage: post.py {'|'.join(benches)}")
     measure.run(benches[sys.argv[1]], sys.argv[1])

@@ -3,36 +3,38 @@
 .subckt dac10_array lout pd5 pd5b vrefh vrefl pd t1 t2 t3 t4 t5 t6 t7 b0 b1 b2 b3 b4 b5 b6
 + a0 a1 a2 a3 a4 a5 vccd vdda vssa params: rail=200
 
-* supply-good detector and its lines to every switch
-xhold hold vdda vssa dac10_hold
+* supply-good detectors and their lines to every switch and shifter
+xhold hold vccd_good vccd_bad vccd vdda vssa dac10_hold
 cwire_hold hold vssa 100f
+cwire_vccd_good vccd_good vssa 100f
+cwire_vccd_bad vccd_bad vssa 100f
 
 * power-down shifter
-xls_pd pd pd5 pd5b vccd vdda vssa dac10_ls
+xls_pd pd pd5 pd5b vccd_good vccd_bad vccd vdda vssa dac10_ls
 cwire_pd5 pd5 vssa 300f
 cwire_pd5b pd5b vssa 300f
 
 * code shifters
-xls_t1 t1 t1h t1hb vccd vdda vssa dac10_ls
-xls_t2 t2 t2h t2hb vccd vdda vssa dac10_ls
-xls_t3 t3 t3h t3hb vccd vdda vssa dac10_ls
-xls_t4 t4 t4h t4hb vccd vdda vssa dac10_ls
-xls_t5 t5 t5h t5hb vccd vdda vssa dac10_ls
-xls_t6 t6 t6h t6hb vccd vdda vssa dac10_ls
-xls_t7 t7 t7h t7hb vccd vdda vssa dac10_ls
-xls_b0 b0 b0h b0hb vccd vdda vssa dac10_ls
-xls_b1 b1 b1h b1hb vccd vdda vssa dac10_ls
-xls_b2 b2 b2h b2hb vccd vdda vssa dac10_ls
-xls_b3 b3 b3h b3hb vccd vdda vssa dac10_ls
-xls_b4 b4 b4h b4hb vccd vdda vssa dac10_ls
-xls_b5 b5 b5h b5hb vccd vdda vssa dac10_ls
-xls_b6 b6 b6h b6hb vccd vdda vssa dac10_ls
-xls_a0 a0 a0h a0hb vccd vdda vssa dac10_ls
-xls_a1 a1 a1h a1hb vccd vdda vssa dac10_ls
-xls_a2 a2 a2h a2hb vccd vdda vssa dac10_ls
-xls_a3 a3 a3h a3hb vccd vdda vssa dac10_ls
-xls_a4 a4 a4h a4hb vccd vdda vssa dac10_ls
-xls_a5 a5 a5h a5hb vccd vdda vssa dac10_ls
+xls_t1 t1 t1h t1hb vccd_good vccd_bad vccd vdda vssa dac10_ls
+xls_t2 t2 t2h t2hb vccd_good vccd_bad vccd vdda vssa dac10_ls
+xls_t3 t3 t3h t3hb vccd_good vccd_bad vccd vdda vssa dac10_ls
+xls_t4 t4 t4h t4hb vccd_good vccd_bad vccd vdda vssa dac10_ls
+xls_t5 t5 t5h t5hb vccd_good vccd_bad vccd vdda vssa dac10_ls
+xls_t6 t6 t6h t6hb vccd_good vccd_bad vccd vdda vssa dac10_ls
+xls_t7 t7 t7h t7hb vccd_good vccd_bad vccd vdda vssa dac10_ls
+xls_b0 b0 b0h b0hb vccd_good vccd_bad vccd vdda vssa dac10_ls
+xls_b1 b1 b1h b1hb vccd_good vccd_bad vccd vdda vssa dac10_ls
+xls_b2 b2 b2h b2hb vccd_good vccd_bad vccd vdda vssa dac10_ls
+xls_b3 b3 b3h b3hb vccd_good vccd_bad vccd vdda vssa dac10_ls
+xls_b4 b4 b4h b4hb vccd_good vccd_bad vccd vdda vssa dac10_ls
+xls_b5 b5 b5h b5hb vccd_good vccd_bad vccd vdda vssa dac10_ls
+xls_b6 b6 b6h b6hb vccd_good vccd_bad vccd vdda vssa dac10_ls
+xls_a0 a0 a0h a0hb vccd_good vccd_bad vccd vdda vssa dac10_ls
+xls_a1 a1 a1h a1hb vccd_good vccd_bad vccd vdda vssa dac10_ls
+xls_a2 a2 a2h a2hb vccd_good vccd_bad vccd vdda vssa dac10_ls
+xls_a3 a3 a3h a3hb vccd_good vccd_bad vccd vdda vssa dac10_ls
+xls_a4 a4 a4h a4hb vccd_good vccd_bad vccd vdda vssa dac10_ls
+xls_a5 a5 a5h a5hb vccd_good vccd_bad vccd vdda vssa dac10_ls
 
 * estimated wire load of the code nets
 cwire_t1h t1h vssa 15f

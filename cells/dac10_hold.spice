@@ -1,6 +1,6 @@
 * dac10 supply-good detector
 
-.subckt dac10_hold hold vdda vssa
+.subckt dac10_hold hold vccd_good vccd_bad vccd vdda vssa
 
 * reference current, about 12 nA at tt
 * Every copy of the reference repeats the unit of its master, because the kit's
@@ -100,5 +100,41 @@ XMI6N hold_n good_n vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252
 * through its own long turn-on driver, over tens of nanoseconds.
 XMI2P hold hold_n vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ drives the hold gates of every switch
 XMI2N hold hold_n vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ half of XMI2P
+
+* VCCD detector
+* A stack of long NMOS units with its gates on VCCD sinks one reference unit.
+* The current rises with temperature and with the fast corner, and so does the
+* units' overdrive, so the threshold moves by about 0.1 V over the corners.
+XMCP csense pgate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 ad=0.3 as=0.3 pd=2.2 ps=2.2 $ one unit
+XMC1 csense vccd cs1 vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ 13 long units in series near their zero-temperature-coefficient point, so the release stays near 1.3 V at every corner
+XMC2 cs1 vccd cs2 vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ unit
+XMC3 cs2 vccd cs3 vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ unit
+XMC4 cs3 vccd cs4 vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ unit
+XMC5 cs4 vccd cs5 vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ unit
+XMC6 cs5 vccd cs6 vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ unit
+XMC7 cs6 vccd cs7 vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ unit
+XMC8 cs7 vccd cs8 vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ unit
+XMC9 cs8 vccd cs9 vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ unit
+XMC10 cs9 vccd cs10 vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ unit
+XMC11 cs10 vccd cs11 vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ unit
+XMC12 cs11 vccd cs12 vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ unit
+XMC13 cs12 vccd vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ unit
+XMCH cs9 vccd_good vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ shorts four units once VCCD is good, for about 0.12 V of hysteresis
+
+* VCCD detector gain stage, one unit while VCCD is low and none once it is good
+XMCL cstage pgate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 ad=0.3 as=0.3 pd=2.2 ps=2.2 $ one unit, so cstage rises within about 2 us at slow_cold
+XMCN cstage csense vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ small gate load on csense
+XMCAP cstage_n cstage vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ minimum inverter, the only load on cstage
+XMCAN cstage_n cstage vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ minimum inverter
+XMCBP cstage_p cstage_n vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ minimum inverter
+XMCBN cstage_p cstage_n vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ minimum inverter
+
+* VCCD detector drivers
+* vccd_good and vccd_bad each rise slowly and fall fast, so the shifters'
+* pull-downs are cut before preset turns on, and preset is off before they return.
+XMCGP vccd_good cstage_n vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ slow rise into 42 enable gates
+XMCGN vccd_good cstage_n vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ fast fall
+XMCFP vccd_bad cstage_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ slow rise into 21 preset gates
+XMCFN vccd_bad cstage_p vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ fast fall
 
 .ends dac10_hold
