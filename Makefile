@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -l $(KIT_VERILOG)/primitives.v -l $(KIT_VERILOG)/sky130_fd_sc_hd.v
 CONFIGS := $(filter-out %.limits.toml %.benches.toml %.corners.toml,$(wildcard signoff/*.toml))
-BENCHES := dc tran settle wake supply noise loop startup hold charge params model logic reset logic_routed reset_routed
+BENCHES := dc tran settle wake supply noise loop startup hold sequence charge params model logic reset logic_routed reset_routed
 JOBS ?= $(shell nproc)
 
 .PHONY: all build logic stimulus logic-bench reset-bench test signoff check table crossings clean
@@ -32,26 +32,26 @@ stimulus: build/stimulus/tran.inc
 build/stimulus/tran.inc: benches/stimulus.py
 	$(PYTHON) benches/stimulus.py build/stimulus
 
-# Draw the resistor arrays
+# Draw the resistor arrays, the buffer and the bias
 .PHONY: layout layout-png
 
-ARRAYS := dac10_ladder_r dac10_aux_r
+DRAWN := dac10_ladder_r dac10_aux_r dac10_buffer dac10_bias
 
-layout: $(ARRAYS:%=build/layout/%.gds) $(ARRAYS:%=build/layout/%.png)
+layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/layout/%.png)
 
-build/layout/%.gds: layout/%.tcl layout/resistor_row.tcl
+build/layout/%.gds: layout/%.tcl layout/resistor_row.tcl layout/devices.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null >$(@D)/$*.log 2>&1
-	@grep "^row:" $(@D)/$*.log
+	@grep -E "^(row|buffer|bias):" $(@D)/$*.log
 	@test -s $@ || { echo "make: $< wrote no $@, see $(@D)/$*.log"; exit 1; }
 
-# Render each array with the klayout module of $PYTHON_EXE, and copy the images into the documents
+# Render each cell with the klayout module of $PYTHON_EXE, and copy the images into the documents
 build/layout/%.png: build/layout/%.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@
 
 layout-png: layout
-	cp $(ARRAYS:%=build/layout/%.png) doc/
+	cp $(DRAWN:%=build/layout/%.png) doc/
 
 logic-bench: build/logic/dac10_ctrl_tb.vvp
 	vvp -n $<

@@ -1,4 +1,4 @@
-# dac10 array layout plots
+# dac10 layout plots
 
 import struct
 import sys
@@ -16,6 +16,7 @@ LAYERS = [
     ((69, 20), 0xE0A020, 0xE0A020, 10),  # met2
     ((70, 20), 0x20B0B0, 0x20B0B0, 11),  # met3
     ((69, 44), 0x000000, 0x000000, 0),   # via2
+    ((71, 20), 0xC040C0, 0xC040C0, 0),   # met4
 ]
 
 
