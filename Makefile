@@ -122,7 +122,7 @@ table: build
 
 # Run each block's shortest bench once at the crossings that CI does not run
 crossings: build
-	signoff sim signoff/crossings/dac10_crossings.toml dc loop startup hold settle wake noise -j $(JOBS) --out build/signoff/crossings
+	signoff sim signoff/crossings/dac10_crossings.toml dc loop startup hold sequence settle wake noise -j $(JOBS) --out build/signoff/crossings
 
 # Records of the real-number model that CI does not run. The mismatch record takes the
 # unit's sigma in each of two mismatch samples and sweeps 1,000 draws of the model in each.
@@ -135,6 +135,12 @@ model-mismatch: build
 
 model-iref: build
 	signoff sim signoff/records/dac10_records.toml model_iref --corner $(CORNER) --samples 0 -j 1 --out build/signoff/model_iref_$(CORNER)
+
+# Record of the hold under 20 mismatch samples at slow_cold, with its two rows, which CI does not run
+.PHONY: hold-mismatch
+
+hold-mismatch: build
+	signoff sim signoff/records/dac10_records.toml hold --corner slow_cold --samples 20 -j $(JOBS) --out build/signoff/hold_mismatch
 
 # Write the datasheet's table and plots from the sign-off runs in build/signoff, with matplotlib,
 # which CI does not need

@@ -162,7 +162,7 @@ def switch_deck(folder, unit_ohm, vrefh, vrefl):
 def buffer_circuit(input_line, pd_net):
     return [
         input_line,
-        f"xshifter {pd_net} pd5 pd5b vccd vdda 0 dac10_ls",
+        f"xshifter {pd_net} pd5 pd5b vdda 0 vccd vdda 0 dac10_ls",
         "xbias ibias pd5 pd5b vdda 0 dac10_bias",
         "cwire_ibias ibias 0 50f",
         f"rload out 0 {LOAD_OHM:g}",
