@@ -39,6 +39,15 @@ DRAWN := dac10_ladder_r dac10_aux_r dac10_buffer dac10_bias
 
 layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/layout/%.png)
 
+# Merge the fingers of the extracted buffer into one device each, as the macro's rows simulate it.
+# Every finger is its own device in Magic's netlist, which made the dc and tran benches 15 to 19 %
+# slower with no change in their figures.
+build: build/extracted/dac10_buffer_merged.spice
+
+build/extracted/dac10_buffer_merged.spice: build/layout/dac10_buffer.gds cells/dac10_buffer.spice layout/merge_fingers.py
+	signoff extract signoff/dac10_buffer.toml dac10_buffer > build/layout/dac10_buffer_extract.log 2>&1 || { cat build/layout/dac10_buffer_extract.log; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/extracted/dac10_buffer.spice $@
+
 build/layout/%.gds: layout/%.tcl layout/resistor_row.tcl layout/devices.tcl
 	@mkdir -p $(@D)
 	@rm -f $@

@@ -16,10 +16,10 @@ ROOT = Path(__file__).resolve().parents[1]
 KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 FAILURE = re.compile(r"(?im)^\s*error\b|simulation\(s\) aborted|timestep too small|interrupted due to error")
 PARENTS = ["cells/dac10_ladder.spice", "cells/dac10_auxdac.spice", "cells/dac10_array.spice", "cells/dac10_core.spice"]
-GUIDED = ("xcore.xbuffer.", "xcore.xbias.", "xcore.xarray.xhold.")
+GUIDED = ("xcore.xbuffer.", "xcore.xbias.", "xcore.xarray.xhold.", "xcore.xarray.vccd_")
 UNGUIDED = re.compile(r"#|\.x0\.|\.nr\d+$")
 REQUIRED = ["xcore.xbuffer.tail", "xcore.xbuffer.drive", "xcore.xbuffer.mirror", "xcore.xbias.nb", "xcore.xarray.xhold.hold_n",
-            "xcore.xarray.xhold.ngate"]
+            "xcore.xarray.xhold.ngate", "xcore.xarray.vccd_good", "xcore.xarray.vccd_bad"]
 STARTING = "Starting dynamic gmin stepping"
 RANGE = 64
 GUIDE_MARK = "dc-operating-point"
@@ -110,7 +110,8 @@ def core_deck(aux_codes, rail, start, solution, control):
         "* its range. Each point is a cold solve in HSPICE compatibility, and from the junction",
         "* guess the buffer's loop, the bias at 105 C and 4.5 V, and in some mismatch samples",
         "* the hold's nanoampere reference do not converge, so the point would fall into gmin",
-        "* stepping.",
+        "* stepping. The VCCD-good lines of the shifters are set too, which saves about a",
+        "* quarter of the Newton iterations of a range.",
         *nodesets(solution),
         "",
         "* Converge each point to 1 ppm. The default tolerances let a point stop up to",

@@ -20,6 +20,9 @@ xcore.xarray.xhold.hold_n = 4.9999998565e+00
 xcore.xarray.xhold.ngate = 6.6176392467e-01
 xcore.xarray.xhold.nr7 = 5.3057326760e-02
 xcore.xarray.xhold.xr1.x0.rb = 6.7905762015e-02
+xcore.xarray.vccd_bad = 8.4e-09
+xcore.xarray.vccd_good = 4.9999976920e+00
+xcore.xarray.t1h = 4.9999999e+00
 xcore.xbias.nb = 7.0e-01
 xcore.xbuffer.drive = 3.9076037355e+00
 xcore.xbuffer.mirror = 3.6148888801e+00
@@ -33,7 +36,9 @@ def test_guide_takes_the_buffer_bias_and_hold_nodes_after_the_mark():
     assert solution["xcore.xbuffer.tail"] == pytest.approx(1.8056702037)
     assert solution["xcore.xarray.xhold.ngate"] == pytest.approx(0.66176392467)
     assert solution["xcore.xbias.nb"] == pytest.approx(0.7)
+    assert solution["xcore.xarray.vccd_good"] == pytest.approx(4.999997692)
     assert set(solution) == {"xcore.xarray.xhold.drive", "xcore.xarray.xhold.hold_n", "xcore.xarray.xhold.ngate",
+                             "xcore.xarray.vccd_bad", "xcore.xarray.vccd_good",
                              "xcore.xbias.nb", "xcore.xbuffer.drive", "xcore.xbuffer.mirror", "xcore.xbuffer.tail"}
 
 
@@ -42,7 +47,8 @@ def test_guide_fails_without_the_mark():
         dc.guide(PRINTED.replace(dc.GUIDE_MARK, "something else"))
 
 
-@pytest.mark.parametrize("line", ["xcore.xbuffer.mirror = 3.6148888801e+00\n", "xcore.xbias.nb = 7.0e-01\n"])
+@pytest.mark.parametrize("line", ["xcore.xbuffer.mirror = 3.6148888801e+00\n", "xcore.xbias.nb = 7.0e-01\n",
+                                  "xcore.xarray.vccd_good = 4.9999976920e+00\n"])
 def test_guide_fails_on_a_missing_node(line):
     with pytest.raises(measure.MeasureError):
         dc.guide(PRINTED.replace(line, ""))
