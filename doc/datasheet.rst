@@ -29,7 +29,7 @@ Block diagram
                              | dac10_bias   |
                              +--------------+
 
-The ladder has a 3-bit thermometer segment of seven 2R legs and a 7-bit binary R-2R section. Every leg has its own switch to VREFH or VREFL, level-shifted from the VCCD logic. Both resistor arrays are drawn as interdigitated units with dummies. A supply-good detector (dac10_hold) holds every leg switch off while VDDA ramps.
+The ladder has a 3-bit thermometer segment of seven 2R legs and a 7-bit binary R-2R section. Every leg has its own switch to VREFH or VREFL, level-shifted from the VCCD logic. Both resistor arrays are drawn as interdigitated units with dummies, and the buffer and the bias are drawn with their matched devices as common-centroid or interdigitated groups. A supply-good detector (dac10_hold) holds every leg switch off while VDDA ramps, and holds the macro in power-down while VCCD is absent.
 
 Pins
 ----
@@ -47,7 +47,7 @@ Pins
      - analog supply and ground (substrate)
    * - VCCD
      - supply
-     - 1.62 to 1.95 V
+     - 1.62 to 1.95 V, or 0 V in sleep
      - logic and level-shifter input supply
    * - VREFH, VREFL
      - input
@@ -68,7 +68,7 @@ Pins
    * - PD
      - input
      - VCCD
-     - power-down, active high, asynchronous
+     - power-down, active high, changed with the code (see Timing)
    * - OUT
      - output
      - 0 to 2.5 V
@@ -130,7 +130,7 @@ Connect VREFH to the shared 2.5 V reference and VREFL to its analog ground. The 
 
 Because the load is constant from reset on, the ADC that shares the reference sees no change in its reference level when you change the code. The compensation cancels static current only. Each update still moves charge through both lines, and the peak line current of an update reaches about 1 mA (see line_current_peak in the results). If the ADC samples its reference while the DAC updates, decouple the reference at its source or schedule conversions away from CLK edges that change the code. In power-down every leg is parked at VREFL, so the macro draws no current from VREFH, and the line load steps by the full constant load when PD changes.
 
-The reference may be present before VDDA rises. While VDDA is below its release threshold (at most 4.42 V over the corners and crossings), dac10_hold keeps both sides of every leg switch off, so the ramp does not short the shared reference through the legs.
+The reference may be present before VDDA rises. While VDDA is below its release threshold (3.45 to 3.85 V on a slow rise over the corners, and at most 4.12 V under 20 mismatch samples at slow_cold), dac10_hold keeps both sides of every leg switch off, so the ramp does not short the shared reference through the legs.
 
 Timing
 ------
@@ -147,18 +147,21 @@ Timing
    * - RST_N
      - Low loads code 0 with its auxiliary code 57, so both reference lines carry their constant load from reset on. The benches release RST_N two CLK periods before the first update.
    * - PD
-     - High parks every leg at VREFL, stops the bias and the buffer, leaves OUT at high impedance and stops the logic's clock through a clock-gate cell. The registers keep their code. After PD falls, OUT returns to the held code within 5 us (the wake rows).
+     - High parks every leg at VREFL, stops the bias and the buffer, leaves OUT at high impedance and stops the logic's clock through a clock-gate cell. The registers keep their code. After PD falls, OUT returns to the held code within 5 us (the wake rows). The analog blocks follow PD at once, whatever CLK does, but the clock-gate cell samples it while CLK is low, so change PD as you change D, from 1 ns to 25 ns after a rising CLK edge, or with CLK stopped. A change near a rising edge can clip the first gated clock pulse, and the routed logic is timed for PD as for D (the flow rows).
 
 CLK may keep running in power-down. The clock-gate cell stops the registers, and its own clock pin and the logic's leakage draw 0.43 uA from VCCD at fast_hot with CLK at 20 MHz, in the supply bench's run with the routed logic at transistor level (recorded runs, Supply with the routed logic). After PD rises, the VDDA current falls with a time constant of about 0.7 us, so the power-down current is measured from 1.5 us after PD. The current with CLK stopped was not simulated.
+
+VCCD may be switched off while VDDA stays up, for example in a sleep mode of the microcontroller. While VCCD is below its good level, dac10_hold cuts the inputs of every level shifter and presets each one, so the macro is in power-down whatever the logic's outputs do: the bias and buffer are off, OUT is at high impedance and every leg is parked at VREFL. The detector releases as VCCD rises through 1.27 to 1.36 V over the corners, and asserts again below 1.13 to 1.20 V. VDDA and VREFH then draw at most 0.42 uA (the sequence rows), and no reference line carries more than 0.31 mA above its settled level while VCCD ramps. The registers lose their code with VCCD, so hold RST_N low until VCCD is back, and release it before the first update. Reset loads code 0 with its auxiliary code 57, and the reference lines then carry their constant load again.
 
 Results
 -------
 
 The table gives every row of the sign-off configurations, with its limit and its value at each corner. A mismatch row gives the worst of its fixed-seed samples at tt. The source says what was simulated:
 
-* extracted arrays: the whole macro with both resistor arrays extracted from their layouts with their wiring capacitance, and every other block from its schematic with estimated wire loads,
+* drawn cells extracted: the whole macro with both resistor arrays, the buffer and the bias extracted from their layouts with their wiring capacitance, and the hold, the level shifters and the switches from their schematics with estimated wire loads,
 * schematic: every block from its schematic,
-* array, RC extraction: one array alone, extracted with its wire resistance,
+* cell alone, RC extraction: one resistor array alone, extracted with its wire resistance,
+* cell alone, extracted: the buffer or the bias alone, extracted with its wiring capacitance,
 * model: the real-number model, with parameters from block runs at the same corner,
 * RTL in Icarus, routed netlist in Icarus: the logic's self-checking bench and reset test,
 * routed logic, OpenROAD reports: timing and routing checks of the placed and routed logic.
@@ -198,10 +201,10 @@ What was not measured
 
 * The noise of the clocked logic and of the charge that updates move through the reference lines. The noise row is a .noise analysis at code 512, which sees only the thermal and flicker noise of the analog devices, and ngspice's devices are silent in a transient run.
 * The resistance of the straps inside the resistor arrays, in the rows of the whole macro. Those rows see the arrays' wiring capacitance only. The strap resistance is judged on each array alone (ladder_inl and aux_ratio), where it sets the arrays' INL and ratio error.
-* The wiring of the switches, level shifters, bias, buffer and hold, which are not drawn and carry estimated wire loads.
+* The wiring of the switches, level shifters and hold, which are not drawn yet and carry estimated wire loads.
 * The power-down current with CLK stopped.
-* Mismatch of the transistors away from tt, and beyond 20 samples. The resistors' mismatch over 1,000 draws is recorded with the model (recorded runs, Real-number model).
-* The order in which VCCD and VDDA come up. The supply ramps were simulated with VCCD and the reference already present.
+* Mismatch of the transistors away from tt, and beyond 20 samples. The resistors' mismatch over 1,000 draws is recorded with the model (recorded runs, Real-number model). The hold's two rows under 20 mismatch samples at slow_cold run from make hold-mismatch and not in CI (recorded runs).
+* VDDA ramping while VCCD is absent was simulated only with VDDA rising in 10 us (the sequence bench), and the VDDA ramps of the hold bench run with VCCD present.
 
 What stays open
 ---------------

@@ -197,3 +197,73 @@ The remaining parts were read against the CI budget by hand calculation before t
      - moderate
      - The budget is restated with the flow in the build and in its bench, and CI is held under 60 minutes wall, with `nproc` logged.
      - CI wall and CPU time of the landing (page of recorded runs).
+
+Review of the landed macro and of the revised plan
+--------------------------------------------------
+
+One reviewer who had no part in the design read the landed cells, benches and recorded runs and the logs of a clean-clone CI run, and ran short probe decks of its own at one corner at a time (cases W1 to W6). A second reviewer read the revised plan against the specification, the landed files and the sign-off command's help, by reading alone (cases X1 to X5). The cases that a later landing closes say which part of the work takes them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - VDDA rises in 10 us with VCCD at 0 V, the reference present and PD and every logic output at 0 V. Every shifter has both latch inputs low and the hold senses VDDA alone, so it releases. At slow_cold PD5 sat at 1.65 V, a shifter output at 1.21 V and VDDA drew 11.6 mA, and at fast_hot the macro was fully on. PD cannot be asserted and the registers are undefined when VCCD returns.
+     - serious
+     - dac10_hold also senses VCCD with a stack of thirteen long NMOS units against one unit of its reference. It releases at 1.27 to 1.36 V over the three corners and asserts again at 1.13 to 1.20 V. While VCCD is low it cuts both pull-downs of every shifter and presets every latch, so PD5 is high, the bias and buffer are off and every leg is parked at VREFL. The whole hold draws 0.100, 0.065 and 0.189 uA at tt, slow_cold and fast_hot. Reset is still needed once VCCD returns, as after power-up.
+     - sequence bench at every corner with its rows sequence_absent_current (2 uA) and sequence_ramp_current (1 mA), and the design failure note on shifters without VCCD.
+   * - W2
+     - The operating points of tran, settle, wake and charge at slow_cold, and of loop at tt and slow_cold, converged only by ngspice's transient fallback after gmin and source stepping failed.
+     - serious
+     - The cause is the buffer's cold solve. From a zero start its cascoded PMOS mirror needs gmin stepping even with the buffer alone, and with the shifters and the hold in the matrix that stepping fails at slow_cold. The tran, settle, wake, charge, loop and noise decks, and the first operating point of the dc sweep, now set nodesets on the buffer's mirror and driver gates relative to VDDA, so each operating point is a DC solution. The phase margins read the same to 0.03 degree before and after.
+     - no transient-fallback note in the sign-off run of the landing, and the design failure note on operating points.
+   * - W3
+     - In power-down a moving D still toggles the auxiliary-code adder, which no bench has run, and the figure with CLK stopped was never simulated.
+     - moderate
+     - Not built in this landing. The logic will gate D with PD ahead of the adder, and the supply bench will run its power-down window with D toggling.
+     - the work that draws the remaining leaves.
+   * - W4
+     - The model's mismatch record varies the resistors only, and its worst DNL over 1,000 draws is 0.684 LSB against 0.75.
+     - moderate
+     - Not built in this landing. The record will also draw the switches' up and down resistance from block runs under mismatch, over at least 4,000 draws.
+     - the work that assembles the hard macro (make model-mismatch, recorded runs).
+   * - W5
+     - signoff marks every row "met on the schematic" because five leaf cells have no layout, and the clean-clone CI run took 59.6 minutes on a second machine.
+     - moderate
+     - dac10_buffer and dac10_bias are drawn and simulated as extracted in every row of the macro. dac10_hold, dac10_ls and the switch sizes remain, so the rows still read "on the schematic". signoff starts the runs in the order of the configuration's rows, with the locked rows first, so the tran runs cannot be moved ahead of the dc runs from the project's files.
+     - each drawn cell's configuration, the timing of the dc and tran benches at slow_cold before and after, and the CI time of the landing (page of recorded runs).
+   * - W6
+     - Under 20 mismatch samples at slow_cold one sample drew 1.18 mA into VREFL on the 1 ms fall, three released at 3.42 V but asserted near 3.9 V, and the latest release on a 10 us rise was 4.49 V. The nominal thresholds spread from 2.6 V at fast_hot to 4.1 V at slow_cold.
+     - moderate
+     - The inverted hysteresis came from a starved reference: the start-up kick disarms near 1 V of VDDA, and in some samples the nanoampere reference then stays off for hundreds of microseconds, with the stack's drops shrunk, so the hold releases early on the 1 ms rise. A detector of a starved reference now re-arms the kick and holds the hold asserted, the threshold stack is made of long units near their zero-temperature-coefficient point, and every reference unit is 4 um long. The third of three attempts meets both rows under 20 samples (worst 0.708 mA and 4.118 V), and the nominal release spreads from 3.45 V at fast_hot to 3.85 V at slow_cold. The 20 runs cost about 30 CPU minutes, so the rows run from make hold-mismatch and not in CI, which the list of open items says.
+     - ramp_current_mismatch (1 mA) and hold_release_mismatch (4.3 V) under 20 samples at slow_cold, from make hold-mismatch (page of recorded runs), and the hold and startup benches at every corner.
+   * - X1
+     - The planted circuit faults patch schematics that the plan stops simulating once each cell is drawn.
+     - serious
+     - startup_disabled now makes the same slip in the bias's schematic and its layout script, and its run rebuilds the layouts, so LVS still matches and the extracted bias has no start-up. up_pmos_half_width and pd_shifter_stuck move with the switch and the shifter when those are drawn.
+     - signoff's faults check in the sign-off run of the landing.
+   * - X2
+     - With dac10_core the only extracted leaf, the loop bench cannot break the loop at the buffer's inverting input, and the startup bench cannot meter the bias current.
+     - serious
+     - Taken by the work that assembles the hard macro, which brings both nets out as ports of dac10_core.
+     - the stability and startup rows on the extracted core.
+   * - X3
+     - A capacitance-only extraction of the assembled core sees no rail resistance, and plain metal between a star point and the ladder shorts the two nets.
+     - serious
+     - Taken by the work that assembles the hard macro, which draws the rails with the kit's metal-resistor marker and extracts the core with its wire resistance.
+     - a row of the core's own configuration at every corner.
+   * - X4
+     - A guard ring around each device contradicts the buffer's schematic, whose input pair has its body on tail and XMK3 on drive.
+     - serious
+     - The buffer's input pair and its dummies sit in one n-well on tail inside one ring, XMK3 in an n-well of its own on drive, and each other matched group in one ring on its body net.
+     - the buffer's LVS in its own configuration, and its offset row.
+   * - X5
+     - A reset device in each shifter fights the shifter's own pull-downs while VCCD sits between 0 V and its good level, so both latch nodes go low and PD5 and PD5B rise together.
+     - serious
+     - The signal that presets the latch also cuts both of its pull-downs through a series NMOS in each.
+     - sequence bench at every corner, which holds VCCD at 0, 0.6, 1.0 and 1.2 V and ramps it slowly both ways.

@@ -79,6 +79,32 @@ With the arrays extracted, the hold bench at the sf crossing read 1.243 mA into 
 
 The cell keeps the third. The capacitors also make the hold assert earlier on a fast fall (2.68 V at fast_hot on the 10 us fall, against 2.10 V before).
 
+Shifters without VCCD
+---------------------
+
+A microcontroller can switch its 1.8 V domain off while VDDA stays up. With VCCD at 0 V both inputs of every level shifter's latch were low, so its state came from leakage and gmin, and dac10_hold, which sensed VDDA alone, released every switch. A probe with VDDA rising in 10 us, VCCD at 0 V and the reference present read PD5 at 1.65 V, a shifter output at 1.21 V and 11.6 mA from VDDA at slow_cold, and found the macro fully on at fast_hot. PD could not be asserted. The hold now senses VCCD too, and while VCCD is below its good level (released at 1.27 to 1.36 V over the corners) it cuts both pull-downs of every shifter and presets its latch, so PD5 is high and every leg is parked at VREFL. The pull-downs are cut as well as the latch preset, because a pull-down left on would fight the preset while VCCD sits near 1 V and pull both latch nodes low (review case X5). The sequence bench runs the probe's case at every corner and now reads PD5 at VDDA and every shifter output at a rail (0 % of VDDA away from it), with 0.12, 0.07 and 0.42 uA drawn from VDDA and VREFH at tt, slow_cold and fast_hot (``signoff sim signoff/dac10.toml sequence --samples 0``, the circuit of commit 6f73cb9 with the buffer and bias extracted).
+
+Transient operating points
+--------------------------
+
+In the CI run of commit a6445d7 the operating points of the tran, settle, wake and charge benches at slow_cold, and of the loop bench at tt and slow_cold, failed gmin and source stepping and came from ngspice's transient fallback. The buffer alone converges only by gmin stepping from a cold start, and the arrays with their shifters and the hold converge directly, but together the stepping fails at slow_cold. Short operating-point decks of the macro showed the cause in the buffer's cascoded PMOS mirror. With the mirror node and the driver's gate started near their levels, the buffer alone at slow_cold converges directly in 20 Newton iterations against 275 with gmin stepping, and the decks of the macro converge directly at all three corners (about 5 s against 60 s for the settle deck's point at slow_cold). Nodesets on those two nodes at VDDA minus 1.35 V and 0.85 V now start the tran, settle, wake, charge, loop and noise decks and the first operating point of the dc sweep, which had the same fallback at slow_cold. Values taken from one corner alone (VDDA minus 1.39 V and 0.90 V, the tt levels) sent the slow_cold point back to the fallback, so the offsets were chosen where all three corners converge. The loop bench's phase margins moved by 0.02 degree at tt and slow_cold, where the fallback had given the old points.
+
+The hold under mismatch
+-----------------------
+
+Under 20 mismatch samples at slow_cold the hold drew up to 1.18 mA on a 1 ms fall in one sample, released as late as 4.49 V on a 10 us rise, and in three samples released on the 1 ms rise near 3.42 V but asserted on the fall near 3.9 V (review case W6). The inverted hysteresis came from the reference. Its start-up kick disarms at about 1 V of VDDA, before the reference has the supply to run, and in some samples the reference then stays starved at picoamperes for hundreds of microseconds. With it starved, the stack's drops and the pull-downs on good shrink, so the hold releases early on the slow rise, while on the fall the reference runs and the hold asserts at its true level. A detector now compares the degenerated half of the reference with its plain half, with a factor of 2 of margin either way, re-arms the kick and holds good low while the reference is starved. Three attempts were judged by the hold bench under 20 samples at slow_cold (``signoff sim signoff/dac10.toml hold --corner slow_cold --samples 20 -j 4``, each with that attempt's cell and the buffer and bias extracted):
+
+#. The threshold stack made of long units near their zero-temperature-coefficient point (four PMOS and six NMOS of l=20 um), with one pull-down unit on good and without the hysteresis pull-down. The release spread from 3.55 to 4.13 V, but four samples drew up to 2.29 mA on the 10 us fall, because one pull-down unit asserts the hold too slowly.
+#. Every reference unit 4 um long, three pull-down units on good again, and the kick's pull-down lengthened to 20 um. The release spread from 3.69 to 4.09 V, and one sample drew 1.20 mA on the 1 ms fall with PD high, from a glitch of the hold driver near 1 V of VDDA, below the PMOS threshold at slow_cold.
+#. The second attempt with the hysteresis pull-down XMGHa, its switch XMGS and its capacitor XMGC restored. A falling VDDA drags sinkh below VSSA through XMGC, which turns XMGHa on and asserts the hold early on a fast fall. Every sample meets both rows: a worst line current of 0.708 mA and a latest release of 4.118 V on the 1 ms rise.
+
+The cell keeps the third. Its nominal release on the 1 ms rise is 3.65, 3.85 and 3.45 V at tt, slow_cold and fast_hot, against 3.48, 4.11 and 2.79 V before, and it asserts on the 1 ms fall at 3.39, 3.64 and 3.12 V. A hold bench with the PD-low ramps alone was tried for the mismatch rows to save time, and was dropped, because it would have missed the second attempt's failure on a ramp with PD high.
+
+CPU time of the VCCD detector
+-----------------------------
+
+The first clean-clone CI run with the VCCD detector and the drawn buffer and bias (commit 5302da3) was stopped after 57 minutes of ``signoff run`` on the macro, with the tran runs only just started, far past the 60-minute CI budget. Its dc bench took 1,604, 1,887 and 1,338 s of CPU time at tt, slow_cold and fast_hot and 769 to 1,009 s a mismatch sample, against 774, 863 and 738 s and 334 to 423 s in the CI run of commit a6445d7. The drawn buffer explains about a fifth of that, since Magic's netlist holds each of its 148 fingers as a device. One range of 64 codes at tt, swept alone with each variant of the hold, showed where the rest came from: 2,290 Newton iterations with the hold that senses VDDA alone, 3,633 with the VCCD detector added, and 2,290 again with the detector present but the shifters' VCCD-good lines tied to the rails. The detector itself costs nothing, but the two lines that it drives into the 21 shifters start every cold solve far from their levels. The dc sweep now starts both lines from the operating point at the range's centre, as it does the buffer, the bias and the hold, which gave 2,761 iterations, and the build merges the buffer's fingers into one device each (42 devices). Stronger drivers on the two lines gave the same count as the nodesets, so the drivers keep their slow rise.
+
 Bench failures
 --------------
 

@@ -181,13 +181,13 @@ def corner_cells(row, found, corners, typical):
 
 
 def extracted(folder, design):
-    """Source of the transistor benches: extracted arrays where every drawn cell was simulated from its layout."""
+    """Source of the transistor benches: the drawn cells extracted where every one was simulated from its layout."""
     drawn = [cell["name"] for cell in design["cell"] if "layout" in cell]
     netlists = folder / "netlists"
     if not netlists.is_dir():
         raise FiguresError(f"{netlists} is missing")
     if drawn and all((netlists / f"{cell}.spice").is_file() for cell in drawn):
-        return "extracted arrays"
+        return "drawn cells extracted"
     if all((netlists / f"{cell}.schematic.spice").is_file() for cell in drawn):
         return "schematic"
     raise FiguresError(f"{netlists} holds neither the extracted nor the schematic netlists of {', '.join(drawn)}")
@@ -195,9 +195,9 @@ def extracted(folder, design):
 
 def source(row, design, benches, transistors):
     if design.get("kind") == "analog":
-        if design.get("library", {}).get("parasitics") != "rc":
-            raise FiguresError(f"row {row['name']}: no source is known for a drawn block without RC extraction")
-        return "array, RC extraction"
+        if design.get("library", {}).get("parasitics") == "rc":
+            return "cell alone, RC extraction"
+        return "cell alone, extracted"
     bench = row["figure"].split(".")[0]
     if bench in SOURCES:
         return SOURCES[bench]

@@ -18,6 +18,61 @@ The ``.ci/run`` of commit af645d7, which moves the array configurations' corners
 
 The ``.ci/run`` of commit 14e179b, which differs from 60cdd46 in how the build draws the layout images, in a comment of the array configurations and in the documents, gave every figure to the last digit printed in 2,202 s and 234 CPU minutes. The CI run of the previous landing, of commit 16e683b on the schematic arrays, took 2,271 s and 235 CPU minutes, and two earlier runs of that landing gave every figure to the last digit printed: that of commit a317d19, in 2,861 s, and that of commit 4fc7c41, in 2,178 s. Sections below that name one of those runs record the circuit before its arrays were drawn.
 
+Drawn buffer and bias (review cases W5 and X4)
+----------------------------------------------
+
+``signoff run signoff/dac10_buffer.toml -j 1`` (the layout of commit 6f73cb9) finds no DRC error in KLayout's deck or in Magic's full rules and an LVS match of 40 devices and 8 ports, and the extraction adds 2,696 fF of wiring, most of it on the driver's gate (about 350 fF), the sink reference (390 fF) and the input pair's tail with its n-well (340 fF). The offset row reads 3.52 mV worst of 20 samples at tt on the extracted buffer (sigma 1.39 mV), against 2.57 mV (sigma 1.26 mV) on the schematic, and 0.049 mV without mismatch. ``signoff run signoff/dac10_bias.toml -j 1`` is clean in DRC, LVS and extraction (312.5 fF of wiring), and the bias current into the buffer's input device is 9.934, 8.783 and 11.443 uA at tt, slow_cold and fast_hot (0.66, 12.17 and 14.43 % from 10 uA). The schematic gives the same currents within 0.01 %.
+
+Before the drawn cells replaced their schematics, the dc and tran benches were timed at slow_cold with and without them, four runs side by side with other simulations on the machine (``signoff sim signoff/dac10.toml dc`` and ``tran --corner slow_cold --samples 0 -j 1``, on the circuit of commit 797388d with the old hold, and on the same circuit with the buffer's and the bias's layout keys). The dc bench took 1,041 s of CPU time on the schematics and 1,242 s on the extracted cells, and the tran bench 1,375 s and 1,580 s. The extracted buffer holds 149 devices against 40 instances in the schematic, because every finger is its own device, which is where the extra time goes. The figures did not move: INL 0.0409 LSB, DNL 0.0313 LSB, reference current 2.325 % and the tran bench's error 0.0349 LSB in both.
+
+The loop bench on the extracted buffer and bias (``signoff sim signoff/dac10.toml loop --samples 0``, the same circuit) reads a phase margin of 59.4, 60.5 and 53.6 degrees at tt, slow_cold and fast_hot, against 60.2, 60.8 and 54.8 on the schematics. The unity-gain frequency at code 512 and tt falls from 4.58 to 4.12 MHz with the extracted capacitance.
+
+Order of the sign-off runs (review case W5)
+-------------------------------------------
+
+signoff starts the runs of a configuration in the order of its rows, with the rows of the locked limits first, because included files are merged with the limits first and the runs are handed to a pool of as many workers as ``-j`` gives, in that order (read in the command's source, which the project does not change). The locked rows put the dc bench's three corners and twenty samples first and the tran bench after the model bench, so the project's files cannot move the tran runs ahead. Rows of the project's own, such as the sequence rows, run last and fill the cores that the tran runs leave free.
+
+Operating points (review case W2)
+---------------------------------
+
+Short operating-point decks of the settle, tran, wake and charge benches (each deck with a 2 ns transient, on the circuit of commit 5f9f498) repeated the fallback at slow_cold. A point that fell back took about 60 s, and tt and fast_hot converged by gmin stepping. With nodesets on the buffer's mirror node and driver gate at VDDA minus 1.35 V and 0.85 V, all four decks converged directly at all three corners, in about 5 s each. The loop bench (``signoff sim signoff/dac10.toml loop --samples 0``, the same circuit) read phase margins of 60.249, 60.778 and 54.815 degrees at tt, slow_cold and fast_hot before, with two fallback points at tt and two at slow_cold, and 60.270, 60.801 and 54.815 degrees after, with every point a DC solution by gmin stepping at worst. The dc bench's first operating point fell back at slow_cold too (its guide deck in the timing runs above), and the same nodesets make it converge directly.
+
+Supply sequencing (review cases W1 and X5)
+------------------------------------------
+
+The sequence bench (``signoff sim signoff/dac10.toml sequence --samples 0``, the circuit of commit 6f73cb9, with the buffer and bias extracted) raises VDDA in 10 us with VCCD at 0 V and the reference present, holds VCCD at 0.6, 1.0 and 1.2 V, ramps it up, down and up again over tens of microseconds with RST_N low, then releases RST_N and loads code 512. Each run took 92 to 97 s of analysis.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - VDDA and VREFH current with VCCD absent or low, worst level (uA, row 2)
+     - 0.122
+     - 0.073
+     - 0.422
+   * - peak line current on the VCCD ramps (mA, row 1)
+     - 0.295
+     - 0.267
+     - 0.308
+   * - VREFH line current after reset (uA)
+     - 110.68
+     - 100.89
+     - 123.06
+   * - PD5 with VCCD at 0 V (V)
+     - 5.0
+     - 4.5
+     - 5.5
+
+Every shifter output sits at a rail with VCCD at 0 V (0 % of VDDA away from it). These runs had the hold's first VDDA threshold stack. A deck of the hold of commit 5302da3 alone, with VCCD ramped at 5 mV/us, finds the VCCD detector releasing at 1.275, 1.285 and 1.362 V and asserting at 1.131, 1.144 and 1.199 V at tt, slow_cold and fast_hot, and the whole hold drawing 0.100, 0.065 and 0.189 uA from VDDA. The CI run of this landing gives the sequence bench's figures with that hold.
+
+Hold under mismatch (review case W6)
+------------------------------------
+
+``make hold-mismatch`` runs the hold bench under 20 mismatch samples at slow_cold with the rows ramp_current_mismatch (1 mA) and hold_release_mismatch (4.3 V), which CI does not run. The run of the hold of commit 5302da3, with the buffer and bias extracted (``signoff sim signoff/dac10.toml hold --corner slow_cold --samples 20 -j 4``, made while the two rows stood in the macro's configuration), met both rows: line current 0.256 to 0.708 mA and release on the 1 ms rise 3.713 to 4.118 V. Its 21 runs took 1,582 s of analysis with other simulations on the machine, about 30 CPU minutes with the netlist reads. The design failure notes give the three attempts.
+
 Real-number model (review cases V12 and V14)
 --------------------------------------------
 

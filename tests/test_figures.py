@@ -140,3 +140,11 @@ def test_a_model_file_with_codes_out_of_order_fails(tmp_path):
     (folder / "agreement.txt").write_text("16 0.01 0.0\n8 0.02 0.01\n")
     with pytest.raises(SystemExit, match="not whole and rising"):
         plots.main([str(tmp_path / "spec"), "--out", str(tmp_path), "--only", "model"])
+
+
+def test_a_drawn_cell_alone_is_named_by_its_extraction():
+    row = {"name": "offset", "figure": "offset.mv"}
+    plain = {"kind": "analog", "library": {}}
+    with_wires = {"kind": "analog", "library": {"parasitics": "rc"}}
+    assert figures.source(row, plain, {}, None) == "cell alone, extracted"
+    assert figures.source(row, with_wires, {}, None) == "cell alone, RC extraction"
