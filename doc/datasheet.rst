@@ -158,9 +158,10 @@ Results
 
 The table gives every row of the sign-off configurations, with its limit and its value at each corner. A mismatch row gives the worst of its fixed-seed samples at tt. The source says what was simulated:
 
+* extracted arrays: the whole macro with both resistor arrays extracted and every other block from its schematic, as the previous landing's table reads,
 * drawn cells extracted: the whole macro with both resistor arrays, the buffer and the bias extracted from their layouts with their wiring capacitance, and the hold, the level shifters and the switches from their schematics with estimated wire loads,
 * schematic: every block from its schematic,
-* cell alone, RC extraction: one resistor array alone, extracted with its wire resistance,
+* cell alone, RC extraction (array, RC extraction in the previous landing's table): one resistor array alone, extracted with its wire resistance,
 * cell alone, extracted: the buffer or the bias alone, extracted with its wiring capacitance,
 * model: the real-number model, with parameters from block runs at the same corner,
 * RTL in Icarus, routed netlist in Icarus: the logic's self-checking bench and reset test,
@@ -170,7 +171,7 @@ A stretch row is a goal beyond the specification and gates nothing. A row marked
 
 .. include:: datasheet_table.rst
 
-The table and every plot except the array layouts come from the CI run of commit a6445d7, which ended SIGNOFF PASS on the macro and on both arrays. Compensation brings the INL at tt from 0.88 LSB down to 0.039 LSB in that run.
+The table and every plot except the layouts come from the CI run of commit a6445d7, the previous landing, which ended SIGNOFF PASS on the macro and on both arrays. Its figures are of the macro before the buffer and the bias were drawn and before the VCCD detector, and the table's sources still read as that run had them. Compensation brings the INL at tt from 0.88 LSB down to 0.039 LSB in that run.
 
 .. figure:: dac10_linearity.png
 

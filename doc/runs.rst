@@ -6,9 +6,13 @@ These runs were made once, outside CI unless the section says otherwise, with th
 CI run of this landing
 ----------------------
 
-The ``.ci/run`` of commit a6445d7 on a fresh clone, with an empty HOME, a copy of the shared folder beside it and nothing else running on the machine, exited 0. It ended SIGNOFF PASS on dac10, with all four planted faults caught (up_pmos_half_width among them, on the switch_matching row), and SIGNOFF PASS on dac10_ladder_r, with the layout fault caught, and on dac10_aux_r. 155 tests passed. ``make check`` took 2,940 s of wall time on 8 cores (``nproc``), including the build's flow run, and the script and its children used 329 CPU minutes (324.5 user and 4.7 system, from ``times`` at its end). The CPU time is over the plan's 240 minutes, and the wall time stays under 60 minutes. CPU time a run: dc 774, 863 and 738 s at tt, slow_cold and fast_hot, model 495, 572 and 487 s (over its 6 minutes a corner), params 5.0 to 5.6 s, and the flow bench 209 s on 3 cores (142 s wall). Analysis time of the supply bench with the routed logic: 513 s at tt and 475 s at fast_hot. The tran bench took 724, 959 and 821 s of analysis. The only missed row is the project's stretch row on the peak line current of an update, 1.048 mA at fast_hot, which gates nothing and stands in ``signoff/pending``. The datasheet's table and plots come from this run.
+The ``.ci/run`` of commit e6e3f1b on a fresh clone, with an empty HOME, a copy of the shared folder beside it and nothing else running on the machine, started at 01:32 on 8 cores (``nproc``). The build and tests took 3.5 minutes. The macro's ``signoff run`` had run for 42 minutes when its tran runs started, so the whole run takes far longer than the 60-minute CI budget, though it stays under the 120-minute hard limit. The dc bench took 1,020, 1,402 and 1,109 s of CPU time at tt, slow_cold and fast_hot and 552 to 880 s a mismatch sample, against 774, 863 and 738 s and 334 to 423 s in the CI run of commit a6445d7, with the same INL (0.0388, 0.0409 and 0.0498 LSB) and reference current (2.377, 2.325 and 2.485 %). The design failure note on the CPU time of the VCCD detector gives the cause. An earlier clean-clone run of commit 5302da3, without the merged buffer fingers and the nodesets on the VCCD-good lines, was stopped after 57 minutes of the macro's run with its dc bench at 1,604, 1,887 and 1,338 s a corner and 769 to 1,009 s a sample.
+
+The figures in the README's table and the datasheet are still those of the CI run of commit a6445d7, the previous landing, because this run had not finished when the documents were written.
 
 The runs below record earlier landings.
+
+The ``.ci/run`` of commit a6445d7 on a fresh clone, with an empty HOME, a copy of the shared folder beside it and nothing else running on the machine, exited 0. It ended SIGNOFF PASS on dac10, with all four planted faults caught (up_pmos_half_width among them, on the switch_matching row), and SIGNOFF PASS on dac10_ladder_r, with the layout fault caught, and on dac10_aux_r. 155 tests passed. ``make check`` took 2,940 s of wall time on 8 cores (``nproc``), including the build's flow run, and the script and its children used 329 CPU minutes (324.5 user and 4.7 system, from ``times`` at its end). The CPU time is over the plan's 240 minutes, and the wall time stays under 60 minutes. CPU time a run: dc 774, 863 and 738 s at tt, slow_cold and fast_hot, model 495, 572 and 487 s (over its 6 minutes a corner), params 5.0 to 5.6 s, and the flow bench 209 s on 3 cores (142 s wall). Analysis time of the supply bench with the routed logic: 513 s at tt and 475 s at fast_hot. The tran bench took 724, 959 and 821 s of analysis. The only missed row is the project's stretch row on the peak line current of an update, 1.048 mA at fast_hot, which gates nothing and stands in ``signoff/pending``. The datasheet's table and plots come from this run.
 
 The ``.ci/run`` of commit 60cdd46 on a fresh clone, with an empty HOME, a copy of the shared folder beside it and nothing else running on the machine, exited 0. It ended SIGNOFF OPEN on dac10, with the three planted circuit and logic faults caught, and SIGNOFF PASS on dac10_ladder_r, with the layout fault caught, and on dac10_aux_r. 71 tests passed. ``make check`` took 2,362 s of wall time on 8 cores (``nproc``), and the script and its children used 239 CPU minutes (236.1 user and 3.2 system, from ``times`` at its end). The spec runs of dac10 took 2,178 s and its fault runs 160 s, and both array configurations took about 20 s together. The dc bench's 23 runs go first, eight at a time, and the three tran runs, which start only after them, take most of the rest. Later commits change only the documents and the open items without a colon in ``signoff/pending``, which no check reads.
 
