@@ -220,7 +220,7 @@ One reviewer who had no part in the design read the landed cells, benches and re
    * - W2
      - The operating points of tran, settle, wake and charge at slow_cold, and of loop at tt and slow_cold, converged only by ngspice's transient fallback after gmin and source stepping failed.
      - serious
-     - The cause is the buffer's cold solve. From a zero start its cascoded PMOS mirror needs gmin stepping even with the buffer alone, and with the shifters and the hold in the matrix that stepping fails at slow_cold. The tran, settle, wake, charge, loop and noise decks, and the first operating point of the dc sweep, now set nodesets on the buffer's mirror and driver gates relative to VDDA, so each operating point was a DC solution with the hold's first threshold stack. The phase margins read the same to 0.03 degree before and after. With the hold's reworked threshold (case W6) the fallback came back in the CI run of the landing: in the noise bench at every corner and in the settle and wake benches at slow_cold, and nodesets on the hold's own nodes did not mend it. This case stays open.
+     - The cause is the buffer's cold solve. From a zero start its cascoded PMOS mirror needs gmin stepping even with the buffer alone, and with the shifters and the hold in the matrix that stepping fails at slow_cold. The tran, settle, wake, charge, loop and noise decks, and the first operating point of the dc sweep, now set nodesets on the buffer's mirror and driver gates relative to VDDA, so each operating point was a DC solution with the hold's first threshold stack. The phase margins read the same to 0.03 degree before and after. With the hold's reworked threshold (case W6) the fallback came back in the CI run of the landing: in the noise and loop benches at every corner, in the tran, settle, wake and charge benches at slow_cold, in the charge and supply benches at tt, and nodesets on the hold's own nodes did not mend it. This case stays open.
      - the design failure note on operating points, the CI run of the landing (page of recorded runs), and the open item operating_points.
    * - W3
      - In power-down a moving D still toggles the auxiliary-code adder, which no bench has run, and the figure with CLK stopped was never simulated.

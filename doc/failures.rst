@@ -89,7 +89,7 @@ Transient operating points
 
 In the CI run of commit a6445d7 the operating points of the tran, settle, wake and charge benches at slow_cold, and of the loop bench at tt and slow_cold, failed gmin and source stepping and came from ngspice's transient fallback. The buffer alone converges only by gmin stepping from a cold start, and the arrays with their shifters and the hold converge directly, but together the stepping fails at slow_cold. Short operating-point decks of the macro showed the cause in the buffer's cascoded PMOS mirror. With the mirror node and the driver's gate started near their levels, the buffer alone at slow_cold converges directly in 20 Newton iterations against 275 with gmin stepping, and the decks of the macro converge directly at all three corners (about 5 s against 60 s for the settle deck's point at slow_cold). Nodesets on those two nodes at VDDA minus 1.35 V and 0.85 V now start the tran, settle, wake, charge, loop and noise decks and the first operating point of the dc sweep, which had the same fallback at slow_cold. Values taken from one corner alone (VDDA minus 1.39 V and 0.90 V, the tt levels) sent the slow_cold point back to the fallback, so the offsets were chosen where all three corners converge. The loop bench's phase margins moved by 0.02 degree at tt and slow_cold, where the fallback had given the old points.
 
-The hold's reworked VDDA threshold (the note on the hold under mismatch), which came after these runs, brought the fallback back. In the CI run of commit e6e3f1b the operating points of the noise bench at all three corners and of the settle and wake benches at slow_cold came from the transient fallback. A noise deck of that run at tt with nodesets on the hold's reference, detector and output nodes and on both VCCD-good lines still fell back after 6,603 iterations. The cause is not traced, and the item stands in the list of open items.
+The hold's reworked VDDA threshold (the note on the hold under mismatch), which came after these runs, brought the fallback back. In the CI run of commit e6e3f1b signoff noted operating points from the transient fallback in the noise, loop, tran, settle, wake, charge and supply benches (noise and loop at every corner, tran, settle, wake and charge at slow_cold, charge and supply also at tt). A noise deck of that run at tt with nodesets on the hold's reference, detector and output nodes and on both VCCD-good lines still fell back after 6,603 iterations. The cause is not traced, and the item stands in the list of open items.
 
 The hold under mismatch
 -----------------------

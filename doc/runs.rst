@@ -41,7 +41,7 @@ Operating points (review case W2)
 
 Short operating-point decks of the settle, tran, wake and charge benches (each deck with a 2 ns transient, on the circuit of commit 5f9f498) repeated the fallback at slow_cold. A point that fell back took about 60 s, and tt and fast_hot converged by gmin stepping. With nodesets on the buffer's mirror node and driver gate at VDDA minus 1.35 V and 0.85 V, all four decks converged directly at all three corners, in about 5 s each. The loop bench (``signoff sim signoff/dac10.toml loop --samples 0``, the same circuit) read phase margins of 60.249, 60.778 and 54.815 degrees at tt, slow_cold and fast_hot before, with two fallback points at tt and two at slow_cold, and 60.270, 60.801 and 54.815 degrees after, with every point a DC solution by gmin stepping at worst. The dc bench's first operating point fell back at slow_cold too (its guide deck in the timing runs above), and the same nodesets make it converge directly.
 
-These runs had the hold's first VDDA threshold stack. With the reworked hold of commit 5302da3, the CI run of commit e6e3f1b found the fallback again in the noise bench at all three corners and in the settle and wake benches at slow_cold (see the design failure note on operating points).
+These runs had the hold's first VDDA threshold stack. With the reworked hold of commit 5302da3, the CI run of commit e6e3f1b found the fallback again in the noise and loop benches at every corner and in the tran, settle, wake, charge and supply benches (see the design failure note on operating points).
 
 Supply sequencing (review cases W1 and X5)
 ------------------------------------------
