@@ -6,9 +6,9 @@ These runs were made once, outside CI unless the section says otherwise, with th
 CI run of this landing
 ----------------------
 
-The ``.ci/run`` of commit e6e3f1b on a fresh clone, with an empty HOME, a copy of the shared folder beside it and nothing else running on the machine, started at 01:32 on 8 cores (``nproc``). The build and tests took 3.5 minutes. The macro's ``signoff run`` had run for 42 minutes when its tran runs started, so the whole run takes far longer than the 60-minute CI budget, though it stays under the 120-minute hard limit. The dc bench took 1,020, 1,402 and 1,109 s of CPU time at tt, slow_cold and fast_hot and 552 to 880 s a mismatch sample, against 774, 863 and 738 s and 334 to 423 s in the CI run of commit a6445d7, with the same INL (0.0388, 0.0409 and 0.0498 LSB) and reference current (2.377, 2.325 and 2.485 %). The design failure note on the CPU time of the VCCD detector gives the cause. An earlier clean-clone run of commit 5302da3, without the merged buffer fingers and the nodesets on the VCCD-good lines, was stopped after 57 minutes of the macro's run with its dc bench at 1,604, 1,887 and 1,338 s a corner and 769 to 1,009 s a sample.
+The ``.ci/run`` of commit e6e3f1b on a fresh clone, with an empty HOME, a copy of the shared folder beside it and nothing else running on the machine, exited 0 with SIGNOFF PASS on dac10 (4 of 4 planted faults caught), dac10_ladder_r (its layout fault caught), dac10_aux_r, dac10_buffer and dac10_bias, and 185 tests passed. ``make check`` took 4,325 s of wall time on 8 cores (``nproc``), 72 minutes, and the script and its children used 498 CPU minutes (493.3 user and 5.1 system). This misses the 60-minute CI budget, though it stays under the 120-minute hard limit. The macro's spec runs took 3,829 s and its fault runs 236 s, and its tran runs started only after 42 minutes. The dc bench took 1,020, 1,402 and 1,109 s of CPU time at tt, slow_cold and fast_hot and 552 to 880 s a mismatch sample, against 774, 863 and 738 s and 334 to 423 s in the CI run of commit a6445d7, with the same INL (0.0388, 0.0409 and 0.0498 LSB) and reference current (2.377, 2.325 and 2.485 %). The design failure note on the CPU time of the VCCD detector gives the cause. An earlier clean-clone run of commit 5302da3, without the merged buffer fingers and the nodesets on the VCCD-good lines, was stopped after 57 minutes of the macro's run with its dc bench at 1,604, 1,887 and 1,338 s a corner and 769 to 1,009 s a sample.
 
-The figures in the README's table and the datasheet are still those of the CI run of commit a6445d7, the previous landing, because this run had not finished when the documents were written.
+The datasheet's table and plots come from this run. The README's table is still that of the CI run of commit a6445d7, the previous landing.
 
 The runs below record earlier landings.
 

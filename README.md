@@ -27,7 +27,7 @@ dac10 is a 10-bit voltage-mode R-2R DAC hard macro for SKY130. It shares a 2.5 V
 
 ## Results
 
-The table below is of the previous landing: the CI run of this landing (commit e6e3f1b, with the buffer, the bias and the VCCD detector) had not finished when it was written, and its dc figures, the only ones read so far, match the table's (`doc/runs.rst`). Every figure below comes from the `.ci/run` of commit a6445d7 on a fresh clone, which ran `signoff run` whole on each configuration and ended SIGNOFF PASS on dac10 and on both arrays. In the rows of the macro both resistor arrays are simulated as extracted from their layouts with their wiring capacitance, and every other block is its schematic netlist with estimated wire loads (source "extracted arrays"). The rows of each array alone simulate it extracted with its wire resistance too (source "array, RC"). The corners are tt (5.0 V, 27 C), slow_cold (ss, 4.5 V, -40 C, high passives, VCCD 1.62 V) and fast_hot (ff, 5.5 V, 105 C, low passives, VCCD 1.95 V). Mismatch rows take 20 fixed-seed samples at tt. The datasheet, `doc/datasheet.rst`, gives every row with its plots.
+The table below is of the previous landing. The CI run of this landing (commit e6e3f1b, with the buffer, the bias and the VCCD detector) ended SIGNOFF PASS on every configuration, and the datasheet's table gives its figures. Every figure below comes from the `.ci/run` of commit a6445d7 on a fresh clone, which ran `signoff run` whole on each configuration and ended SIGNOFF PASS on dac10 and on both arrays. In the rows of the macro both resistor arrays are simulated as extracted from their layouts with their wiring capacitance, and every other block is its schematic netlist with estimated wire loads (source "extracted arrays"). The rows of each array alone simulate it extracted with its wire resistance too (source "array, RC"). The corners are tt (5.0 V, 27 C), slow_cold (ss, 4.5 V, -40 C, high passives, VCCD 1.62 V) and fast_hot (ff, 5.5 V, 105 C, low passives, VCCD 1.95 V). Mismatch rows take 20 fixed-seed samples at tt. The datasheet, `doc/datasheet.rst`, gives every row with its plots.
 
 | row | bench | source | limit | tt | slow_cold | fast_hot |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -59,7 +59,7 @@ The table below is of the previous landing: the CI run of this landing (commit e
 | switch up-down difference, scaled to bit 6 (ohm, own row) | params | block runs | 25 | 2.17 | 9.36 | 7.28 |
 | setup and hold slack (ns), route violations | flow | routed logic, OpenROAD reports | 0, 0, 0 | 8.86, 0.16, 0 | | |
 
-Without compensation the same dc runs give 0.88 LSB of INL at tt, so the auxiliary DAC removes about 95% of the INL that the 50 ohm lines cause. The dc bench sweeps the connected core, with every block as transistors and nothing ideal between them. Against the schematic arrays (the CI run of commit a317d19), the extracted capacitance leaves every dc, settle, wake and tran figure as it was, and moves the phase margin by under 0.1 degree and the peak line current of an update by about 1%. The supply bench simulates the routed logic at transistor level (5,694 transistors), starting with its registers at code 512, and the clock keeps running in power-down. The peak line current of an update misses its stretch row at fast_hot after three attempts (see `doc/failures.rst`), and stands on the list of open items. That CI run takes far longer than the project's 60-minute budget (about 80 minutes expected, under the 120-minute limit), because the VCCD detector's lines into the shifters slow every point of the dc sweep; the design failure notes give the measurements. The runs that the design reviews asked for, and the crossings that CI does not run, are recorded in `doc/runs.rst`.
+Without compensation the same dc runs give 0.88 LSB of INL at tt, so the auxiliary DAC removes about 95% of the INL that the 50 ohm lines cause. The dc bench sweeps the connected core, with every block as transistors and nothing ideal between them. Against the schematic arrays (the CI run of commit a317d19), the extracted capacitance leaves every dc, settle, wake and tran figure as it was, and moves the phase margin by under 0.1 degree and the peak line current of an update by about 1%. The supply bench simulates the routed logic at transistor level (5,694 transistors), starting with its registers at code 512, and the clock keeps running in power-down. The peak line current of an update misses its stretch row at fast_hot after three attempts (see `doc/failures.rst`), and stands on the list of open items. That CI run takes far longer than the project's 60-minute budget (72 minutes, under the 120-minute limit), because the VCCD detector's lines into the shifters slow every point of the dc sweep; the design failure notes give the measurements. The runs that the design reviews asked for, and the crossings that CI does not run, are recorded in `doc/runs.rst`.
 
 ## Drawn cells
 
