@@ -171,7 +171,7 @@ A stretch row is a goal beyond the specification and gates nothing. A row marked
 
 .. include:: datasheet_table.rst
 
-The table and every plot except the layouts and the reference-current plot come from the CI run of commit e6e3f1b, which ended SIGNOFF PASS on the macro, on both arrays, on the buffer and on the bias, with every planted fault caught. In that run signoff noted operating points from ngspice's transient fallback in the noise, loop, tran, settle, wake, charge and supply benches, an open item. The reference-current plot is of the CI run of commit a6445d7. Compensation brings the INL at tt from 0.88 LSB down to 0.039 LSB in that run.
+The table and every plot except the layouts come from the CI run of commit e6e3f1b, which ended SIGNOFF PASS on the macro, on both arrays, on the buffer and on the bias, with every planted fault caught. In that run signoff noted operating points from ngspice's transient fallback in the noise, loop, tran, settle, wake, charge and supply benches, an open item. Compensation brings the INL at tt from 0.88 LSB down to 0.039 LSB in that run.
 
 .. figure:: dac10_linearity.png
 
